@@ -1,0 +1,72 @@
+* thetalin ac: gain, input match and noise figure at every trim code
+
+.param code=0
+.include $ROOT/benches/top.inc
+
+VDD vdd 0 {vdd}
+IREF vdd iref 20u
+
+* antenna port, source resistor held at 290 K whatever the corner
+VSRC src 0 dc 0 ac 1
+RSRC src rf_in 50 temp=16.85
+
+* trim levels from the register outputs
+VT0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+VT1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VT4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+RT0 t0 trim0 1k
+RT1 t1 trim1 1k
+RT2 t2 trim2 1k
+RT3 t3 trim3 1k
+RT4 t4 trim4 1k
+RVEN ven 0 1k
+RIEN ien 0 1k
+
+XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd 0 thetalin
+XMIX rf_out 0 mixer_load
+
+.control
+set num_threads=1
+set worst_gain = 1e9
+set worst_nf = -1e9
+set worst_s11 = -1e9
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $k
+  reset
+  op
+  let icore = i(l.xdut.xld.l1)
+  set icore_value = "$&icore"
+
+  ac lin 17 2.40g 2.48g
+  let zin = v(rf_in)/(-i(vsrc))
+  let s11 = db((zin-50)/(zin+50))
+  let gain = db(v(rf_out))
+  let g244 = gain[8]
+  let s11max = vecmax(s11)
+  set gain_value = "$&g244"
+  set s11_value = "$&s11max"
+
+  noise v(rf_out) vsrc lin 1 2.44g 2.44g
+  let nfk = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+  set nf_value = "$&nfk"
+
+  echo "code $k: core $icore_value A, gain $gain_value dB, s11 $s11_value dB, nf $nf_value dB"
+  if $gain_value < $worst_gain
+    set worst_gain = $gain_value
+  end
+  if $nf_value > $worst_nf
+    set worst_nf = $nf_value
+  end
+  if $s11_value > $worst_s11
+    set worst_s11 = $s11_value
+  end
+  destroy all
+end
+
+echo "gain_db = $worst_gain"
+echo "nf_db = $worst_nf"
+echo "s11_db = $worst_s11"
+.endc
+.end

@@ -1,0 +1,63 @@
+* thetalin testpin: copy current on the test pin against the core drain current, every trim code
+
+.param code=0 select_current=1
+.include $ROOT/benches/top.inc
+
+VDD vdd 0 {vdd}
+IREF vdd iref 20u
+
+* tester force on the pin, at vdd
+VATEST force 0 {vdd}
+RATEST force atest 1
+
+VT0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+VT1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VT4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VVEN tven 0 {vdd*(1-select_current)}
+VIEN tien 0 {vdd*select_current}
+RT0 t0 trim0 1k
+RT1 t1 trim1 1k
+RT2 t2 trim2 1k
+RT3 t3 trim3 1k
+RT4 t4 trim4 1k
+RVEN tven ven 1k
+RIEN tien ien 1k
+
+XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd 0 thetalin
+RSRC rf_in 0 50
+XMIX rf_out 0 mixer_load
+
+.control
+set num_threads=1
+set worst_error = -1
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $k
+  reset
+  op
+  let icore = i(l.xdut.xld.l1)
+  let icopy = -i(vatest)
+  let error = 100*abs(20*icopy - icore)/icore
+  set error_value = "$&error"
+  echo "code $k: core $&icore A, copy $&icopy A, error $error_value %"
+  if $error_value > $worst_error
+    set worst_error = $error_value
+  end
+  if $k = 0 or $k = 15 or $k = 31
+    let icore_ma = 1000*icore
+    echo "core_ma_code$k = $&icore_ma"
+  end
+  destroy all
+end
+echo "error_pct = $worst_error"
+
+* pin forced at vdd while vb is selected, as after a slipped frame
+alterparam code = 31
+alterparam select_current = 0
+reset
+op
+let icore_ma = 1000*i(l.xdut.xld.l1)
+echo "vb_forced_core_ma = $&icore_ma"
+.endc
+.end
