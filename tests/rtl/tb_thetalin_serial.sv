@@ -17,6 +17,7 @@ module tb_thetalin_serial;
 
   int passed = 0;
   int failed = 0;
+  int unknown = 0;
   int seed;
   int choice;
   int bits;
@@ -59,6 +60,7 @@ module tb_thetalin_serial;
                                 logic want_ien);
     if ((^{trim, ven, ien}) === 1'bx) begin
       failed++;
+      unknown++;
       $display("FAIL %s: unknown output trim=%b ven=%b ien=%b", label, trim, ven, ien);
     end else if (trim !== want_trim || ven !== want_ven || ien !== want_ien) begin
       failed++;
@@ -184,6 +186,8 @@ module tb_thetalin_serial;
       end
     end
 
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);
     $finish(0);
