@@ -1,0 +1,95 @@
+"""Production trim on the simulated tester, then IIP3, IM3 slope and power at the written code."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from thetalin import register_sim, search, twotone
+from thetalin.measure import PINS_DBM
+
+IREF_A = 20e-6
+
+
+class SimulatedTester(search.Instrument):
+    """A tester whose frames pass through the register RTL in Icarus.
+
+    The register outputs set the DC levels of trim0..trim4, ven and ien in the
+    ngspice two-tone run. A real bench would drive the serial pins instead.
+    """
+
+    def __init__(self, folder, build_dir=None):
+        self.folder = Path(folder)
+        self.build_dir = build_dir
+        self.operations = [register_sim.Reset()]
+        self.forced = False
+        self.outputs = register_sim.run(self.operations, build_dir)[-1]
+
+    def write_frame(self, bits):
+        self.operations.append(register_sim.Frame(bits))
+        self.outputs = register_sim.run(self.operations, self.build_dir)[-1]
+
+    def release_force(self):
+        self.forced = False
+
+    def selected(self):
+        if self.outputs.ven and self.outputs.ien:
+            raise search.SearchError("register drives ven and ien together")
+        if self.outputs.ven:
+            return search.SEL_VB
+        if self.outputs.ien:
+            return search.SEL_COPY
+        return search.SEL_OFF
+
+    def two_tone(self, pin_dbm, temperature=None):
+        code = self.outputs.trim
+        run = twotone.run_two_tone(
+            code, pin_dbm, folder=self.folder / twotone.run_name(code, pin_dbm, temperature),
+            sel=self.selected(), temperature=temperature)
+        self.last_run = run
+        return run.waveform
+
+
+def supply_power_mw(tester, code, pin_dbm):
+    """Supply power at a code, from the mean supply current of a two-tone run."""
+    _, _, vdd = twotone.signoff_setup()
+    tester.write_frame(search.frame_bits(search.SEL_OFF, code))
+    tester.two_tone(pin_dbm)
+    return 1e3 * vdd * (tester.last_run.supply_current_a + IREF_A)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/trim)")
+    parser.add_argument("--table", action="store_true", help="print the search as a table")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/trim")
+    folder.mkdir(parents=True, exist_ok=True)
+    tester = SimulatedTester(folder)
+    if tester.outputs.trim != 16 or tester.selected() != search.SEL_OFF:
+        raise search.SearchError(f"register after reset holds {tester.outputs}, not code 16 with sel 0")
+
+    result = search.trim(tester)
+    power = supply_power_mw(tester, result.code, PINS_DBM[0])
+
+    for entry in result.log:
+        print(f"measured code {entry.code:2d} at {entry.pin_dbm:g} dBm: "
+              f"fund {max(entry.fund_dbm):.2f} dBm, IM3 {entry.im3_dbm[0]:.2f} / {entry.im3_dbm[1]:.2f} dBm")
+    if args.table:
+        print()
+        print("| code | IIP3 (dBm) | IM3 slope | valid |")
+        print("|---:|---:|---:|:---:|")
+        for code, point in sorted(result.intercepts.items()):
+            print(f"| {code} | {point.iip3_dbm:.2f} | {point.slope:.2f} | {'yes' if point.valid else 'no'} |")
+        print()
+    print(f"codes_measured = {len(result.codes)}")
+    print(f"trim_code = {result.code}")
+    print(f"iip3_dbm = {result.iip3_dbm:.3f}")
+    print(f"im3_slope = {result.slope:.3f}")
+    print(f"power_mw = {power:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

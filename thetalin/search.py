@@ -1,0 +1,233 @@
+"""Production trim of the bias DAC code to the measured IIP3 peak."""
+
+import math
+from abc import ABC, abstractmethod
+from dataclasses import dataclass, field
+
+from thetalin.measure import (
+    PINS_DBM, SLOPE_RANGE, Intercept, intercept, levels_of, single_iip3, slope_valid,
+)
+
+CODES = 32
+CODE_BUDGET = 10
+BRACKET_BUDGET = 6
+SLOPE_TEXT = f"{SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g} dB/dB"
+
+SEL_OFF = 0
+SEL_VB = 1
+SEL_COPY = 2
+
+
+class SearchError(Exception):
+    """The procedure could not run as specified."""
+
+
+class NoValidCode(SearchError):
+    """No measured code has an IM3 slope inside the valid range."""
+
+
+def frame_bits(sel, code):
+    """Register frame, MSB first: reserved 0, sel[1:0], trim[4:0]."""
+    if sel not in (SEL_OFF, SEL_VB, SEL_COPY):
+        raise ValueError(f"sel {sel} is not 0, 1 or 2")
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} is outside 0..{CODES - 1}")
+    word = (sel << 5) | code
+    return tuple((word >> bit) & 1 for bit in range(7, -1, -1))
+
+
+class Instrument(ABC):
+    """What the search needs from a tester."""
+
+    @abstractmethod
+    def write_frame(self, bits):
+        """Shift one 8-bit frame (tuple of 0/1, MSB first) into the register."""
+
+    @abstractmethod
+    def release_force(self):
+        """Stop forcing the atest pin."""
+
+    @abstractmethod
+    def two_tone(self, pin_dbm):
+        """Two-tone test at pin_dbm per tone: measure.ToneLevels or measure.Waveform."""
+
+
+@dataclass(frozen=True)
+class Measurement:
+    code: int
+    pin_dbm: float
+    fund_dbm: tuple
+    im3_dbm: tuple
+
+
+@dataclass
+class TrimResult:
+    code: int
+    iip3_dbm: float
+    slope: float
+    codes: list
+    bracket: list
+    log: list
+    intercepts: dict = field(default_factory=dict)
+
+
+class _Session:
+    """Caches measurements and holds the code budget."""
+
+    def __init__(self, instrument, budget):
+        self.instrument = instrument
+        self.budget = budget
+        self.codes = []
+        self.log = []
+        self.levels = {}
+        self.loaded = None
+
+    @property
+    def remaining(self):
+        return self.budget - len(self.codes)
+
+    def measure(self, code, pin_dbm):
+        key = (code, pin_dbm)
+        if key in self.levels:
+            return self.levels[key]
+        if code not in self.codes:
+            if self.remaining <= 0:
+                raise SearchError(f"code {code} would exceed the budget of {self.budget} codes")
+            self.codes.append(code)
+
+        # Register writes keep sel at 0, so the atest pin stays disconnected.
+        if self.loaded != code:
+            self.instrument.write_frame(frame_bits(SEL_OFF, code))
+            self.instrument.release_force()
+            self.loaded = code
+
+        levels = levels_of(self.instrument.two_tone(pin_dbm))
+        self.levels[key] = levels
+        self.log.append(Measurement(code, pin_dbm, tuple(levels.fund_dbm), tuple(levels.im3_dbm)))
+        return levels
+
+
+def _bracket(score, count, budget):
+    """Fibonacci search for the peak of a one-peak function of the code.
+
+    Codes past the last one score minus infinity and cost nothing. The search
+    stops early when the budget runs out, leaving the peak within one code of
+    the returned one.
+    """
+    fib = [0, 1]
+    while fib[-1] < count + 1:
+        fib.append(fib[-1] + fib[-2])
+    k = len(fib) - 1
+    low = -1
+    scores = {}
+    spent = 0
+
+    def value(code):
+        nonlocal spent
+        if code >= count:
+            return -math.inf
+        if code not in scores:
+            if spent >= budget:
+                return None
+            scores[code] = score(code)
+            spent += 1
+        return scores[code]
+
+    best = None
+    while k >= 4:
+        left, right = low + fib[k - 2], low + fib[k - 1]
+        left_value, right_value = value(left), value(right)
+        if left_value is None or right_value is None:
+            best = right if left_value is None else left
+            break
+        if left_value >= right_value:
+            best = left
+        else:
+            best = right
+            low = left
+        k -= 1
+    else:
+        best = low + 1
+        value(best)
+
+    return best, scores
+
+
+def trim(instrument, pins_dbm=PINS_DBM, budget=CODE_BUDGET, bracket_budget=BRACKET_BUDGET):
+    """Find the trim code, its IIP3 and IM3 slope; raise NoValidCode if none qualifies."""
+    low_pin, high_pin = pins_dbm
+    session = _Session(instrument, budget)
+
+    # Bracket at the lower power
+    def score(code):
+        return min(single_iip3(low_pin, session.measure(code, low_pin)))
+
+    centre, scores = _bracket(score, CODES, bracket_budget)
+
+    # Both powers at the centre and its neighbours. The code with the least
+    # IM3 at one power can sit where the fifth-order term cancels the third,
+    # with a slope near 1, so only the slope decides which intercepts count.
+    intercepts = {}
+
+    def measure_both(code):
+        intercepts[code] = intercept(
+            low_pin, session.measure(code, low_pin), high_pin, session.measure(code, high_pin))
+
+    for code in (centre - 1, centre, centre + 1):
+        if 0 <= code < CODES:
+            measure_both(code)
+
+    # Widen past invalid edges while codes remain. The valid IIP3 falls away
+    # from the peak on either side, so a valid edge needs nothing beyond it.
+    while session.remaining > 0:
+        first, last = min(intercepts), max(intercepts)
+        wanted = []
+        if not intercepts[first].valid and first > 0:
+            wanted.append(first - 1)
+        if not intercepts[last].valid and last < CODES - 1:
+            wanted.append(last + 1)
+        if not wanted:
+            break
+        for code in wanted[: session.remaining]:
+            measure_both(code)
+
+    valid = {code: result for code, result in intercepts.items() if result.valid}
+    if not valid:
+        summary = ", ".join(f"{code}: slope {result.slope:.2f}" for code, result in sorted(intercepts.items()))
+        raise NoValidCode(f"no measured code has an IM3 slope within {SLOPE_TEXT} ({summary})")
+
+    code = max(sorted(valid), key=lambda c: valid[c].iip3_dbm)
+    return TrimResult(
+        code=code,
+        iip3_dbm=valid[code].iip3_dbm,
+        slope=valid[code].slope,
+        codes=list(session.codes),
+        bracket=sorted(scores),
+        log=list(session.log),
+        intercepts=intercepts,
+    )
+
+
+def best_of_all(curve):
+    """Best valid IIP3 over all 32 codes as (code, iip3_dbm, slope).
+
+    curve maps each code 0..31 to an Intercept or an (iip3_dbm, slope) pair.
+    """
+    items = dict(curve) if isinstance(curve, dict) else dict(enumerate(curve))
+    missing = sorted(set(range(CODES)) - set(items))
+    extra = sorted(set(items) - set(range(CODES)))
+    if missing or extra:
+        raise SearchError(f"curve must hold codes 0..{CODES - 1}; missing {missing}, unexpected {extra}")
+
+    points = {}
+    for code, item in items.items():
+        iip3, slope = (item.iip3_dbm, item.slope) if isinstance(item, Intercept) else item
+        if not (math.isfinite(iip3) and math.isfinite(slope)):
+            raise SearchError(f"code {code} has a non-finite IIP3 or slope")
+        points[code] = (iip3, slope)
+
+    valid = [code for code in sorted(points) if slope_valid(points[code][1])]
+    if not valid:
+        raise NoValidCode(f"no code of the curve has an IM3 slope within {SLOPE_TEXT}")
+    code = max(valid, key=lambda c: points[c][0])
+    return code, points[code][0], points[code][1]

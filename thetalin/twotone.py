@@ -1,0 +1,224 @@
+"""Two-tone transient of the thetalin top level in ngspice."""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from thetalin import measure, search
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Leaf cells, which the sign-off netlist brings in its own (possibly
+# extracted) form, so they are included only in a plain run
+CELL_FILES = [
+    ROOT / "spice" / "ind_q10.spice",
+    ROOT / "spice" / "lna_core.spice",
+    ROOT / "spice" / "lna_replica.spice",
+    ROOT / "spice" / "lna_dac.spice",
+    ROOT / "spice" / "lna_testmux.spice",
+]
+
+# Top level and its estimated wire loads
+INCLUDES = [
+    ROOT / "spice" / "wires" / "lna_core_wires.spice",
+    ROOT / "spice" / "wires" / "lna_replica_wires.spice",
+    ROOT / "spice" / "wires" / "lna_dac_wires.spice",
+    ROOT / "spice" / "wires" / "lna_testmux_wires.spice",
+    ROOT / "spice" / "thetalin.spice",
+]
+
+# Bench load on rf_out, the mixer switch input
+LOAD_INCLUDES = [ROOT / "benches" / "mixer_load.spice"]
+LOAD_LINES = ["XMIX rf_out 0 mixer_load"]
+
+PLAIN_LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+PLAIN_CORNER = "tt"
+PLAIN_VDD = 1.8
+
+IREF_A = 20e-6
+STOP_S = 120e-9
+MAX_STEP_S = 4e-12
+SOURCE_OHMS = 50.0
+RELTOL = 1e-4
+OUTPUT_NAME = "rf_out.txt"
+DECK_NAME = "twotone.spice"
+LOG_NAME = "ngspice.log"
+
+
+class SimulationError(Exception):
+    """ngspice failed or left no usable output."""
+
+
+@dataclass(frozen=True)
+class TwoToneRun:
+    waveform: measure.Waveform
+    supply_current_a: float
+    folder: Path
+
+
+def register_levels(code, sel=search.SEL_OFF):
+    """DC pin levels (0 or 1) that the register drives for one frame."""
+    bits = search.frame_bits(sel, code)
+    word = int("".join(str(bit) for bit in bits), 2)
+    levels = {f"trim{index}": (word >> index) & 1 for index in range(5)}
+    levels["ven"] = int(sel == search.SEL_VB)
+    levels["ien"] = int(sel == search.SEL_COPY)
+    return levels
+
+
+def run_name(code, pin_dbm, temperature=None):
+    name = f"code{code:02d}_{'m' if pin_dbm < 0 else 'p'}{abs(pin_dbm):g}dbm"
+    return name if temperature is None else f"{name}_{temperature:g}c"
+
+
+def signoff_setup():
+    """Header, netlist and vdd from the sign-off environment, or the plain tt setup."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if value is not None and not Path(value).is_file():
+            raise SimulationError(f"{name} names {value}, which does not exist")
+    try:
+        vdd = PLAIN_VDD if vdd is None else float(vdd)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {vdd!r}") from None
+    return header, netlist, vdd
+
+
+def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=search.SEL_OFF,
+                  includes=None, load_includes=None, load_lines=None, output=OUTPUT_NAME,
+                  temperature=None):
+    includes = INCLUDES if includes is None else includes
+    load_includes = LOAD_INCLUDES if load_includes is None else load_includes
+    load_lines = LOAD_LINES if load_lines is None else load_lines
+    emf = measure.emf_amplitude(pin_dbm, SOURCE_OHMS)
+    levels = register_levels(code, sel)
+    low_hz, high_hz = measure.TONES_HZ
+
+    lines = [f"* thetalin two-tone, code {code}, {pin_dbm:g} dBm per tone, vdd {vdd:g} V"]
+
+    # Models and netlists
+    if header is None:
+        lines.append(f".lib {PLAIN_LIBRARY} {PLAIN_CORNER}")
+    else:
+        lines.append(f".include {Path(header).resolve()}")
+    if netlist is not None:
+        lines.append(f".include {Path(netlist).resolve()}")
+    else:
+        lines.extend(f".include {Path(path).resolve()}" for path in CELL_FILES)
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    for path in list(includes) + list(load_includes):
+        lines.append(f".include {Path(path).resolve()}")
+    lines.append("")
+
+    # Device under test
+    lines.append("XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd 0 thetalin")
+    lines.extend(load_lines)
+    lines.append("")
+
+    # Supply, reference and register outputs
+    lines.append(f"VDD vdd 0 DC {vdd:g}")
+    lines.append(f"IREF 0 iref DC {IREF_A:g}")
+    for pin, level in levels.items():
+        lines.append(f"V{pin.upper()} {pin} 0 DC {vdd * level:g}")
+    # The released test pin and the coupled output get 1 Gohm to ground,
+    # because without a DC path the operating point fails over to a transient op.
+    lines.append("RATEST atest 0 1G")
+    lines.append("ROUT rf_out 0 1G")
+    lines.append("")
+
+    # Two tones from a 50 ohm source
+    lines.append(f"VTONE1 tone1 0 DC 0 SIN(0 {emf:.9g} {low_hz:.9g})")
+    lines.append(f"VTONE2 tone2 tone1 DC 0 SIN(0 {emf:.9g} {high_hz:.9g})")
+    lines.append(f"RSOURCE tone2 rf_in {SOURCE_OHMS:g}")
+    lines.append("")
+
+    # IM3 sits 60 to 80 dB under the tones, and the default reltol moves it
+    # by a quarter of a decibel.
+    lines.append(f".option num_threads=1 reltol={RELTOL:g}")
+    lines.append(f".tran {MAX_STEP_S:g} {STOP_S:g} 0 {MAX_STEP_S:g}")
+    lines.append("")
+    lines.append(".control")
+    lines.append("set numdgt=12")
+    lines.append("run")
+    lines.append("set wr_singlescale")
+    lines.append("set wr_vecnames")
+    lines.append(f"wrdata {output} v(rf_out) i(VDD)")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_two_tone(code, pin_dbm, folder=None, sel=search.SEL_OFF, ngspice="ngspice",
+                 temperature=None):
+    """Run one two-tone transient and return the rf_out waveform and mean supply current."""
+    if folder is None:
+        base = os.environ.get("SIGNOFF_DIR")
+        if not base:
+            raise SimulationError("no run folder given and SIGNOFF_DIR is not set")
+        folder = Path(base) / f"twotone_{run_name(code, pin_dbm, temperature)}"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    header, netlist, vdd = signoff_setup()
+    deck = folder / DECK_NAME
+    output = folder / OUTPUT_NAME
+    log = folder / LOG_NAME
+    if output.exists():
+        output.unlink()
+    deck.write_text(two_tone_deck(code, pin_dbm, vdd, header, netlist, sel, temperature=temperature))
+
+    with log.open("w") as stream:
+        status = subprocess.run([ngspice, "-b", DECK_NAME], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise SimulationError(f"ngspice exited with {status}, see {log}")
+    if "aborted" in text or "Error:" in text:
+        raise SimulationError(f"ngspice reported an error, see {log}")
+    if not output.is_file():
+        raise SimulationError(f"ngspice wrote no {OUTPUT_NAME}, see {log}")
+
+    try:
+        waveform = measure.read_wrdata(output, "v(rf_out)")
+        supply = measure.read_wrdata(output, "i(VDD)")
+        # ngspice counts source current into the positive node, so the
+        # current drawn from the supply is its negative.
+        current = -measure.window_mean(supply)
+    except measure.MeasurementError as error:
+        raise SimulationError(f"unusable output: {error}") from error
+    return TwoToneRun(waveform, current, folder)
+
+
+class SpiceBench(search.Instrument):
+    """The trim search driven on the transistor netlist, one ngspice run per point."""
+
+    def __init__(self, folder, ngspice="ngspice"):
+        self.folder = Path(folder)
+        self.ngspice = ngspice
+        self.code = None
+        self.sel = None
+        self.runs = []
+
+    def write_frame(self, bits):
+        word = int("".join(str(bit) for bit in bits), 2)
+        if len(bits) != 8 or word >> 7:
+            raise ValueError(f"not a valid frame: {bits}")
+        self.sel = (word >> 5) & 3
+        self.code = word & 31
+
+    def release_force(self):
+        pass
+
+    def two_tone(self, pin_dbm):
+        if self.code is None:
+            raise SimulationError("no frame written before the two-tone run")
+        folder = self.folder / run_name(self.code, pin_dbm)
+        run = run_two_tone(self.code, pin_dbm, folder, self.sel, self.ngspice)
+        self.runs.append((self.code, pin_dbm, run.supply_current_a))
+        return run.waveform
