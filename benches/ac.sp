@@ -7,8 +7,10 @@ VDD vdd 0 {vdd}
 IREF vdd iref 20u
 
 * antenna port, source resistor held at 290 K whatever the corner
+* ngspice reads an instance temp of a resistor 27 C high here, so -10.15 C
+* gives 290 K. The noiseref deck holds this line to 290 K.
 VSRC src 0 dc 0 ac 1
-RSRC src rf_in 50 temp=16.85
+RSRC src rf_in 50 temp=-10.15
 
 * trim levels from the register outputs
 VT0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
