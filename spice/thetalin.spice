@@ -11,7 +11,7 @@ XRB vb g vss sky130_fd_pr__res_high_po w=1 l=21
 
 * core and load
 XCORE g s d top vss lna_core
-XLD vdd d ind_q10 l=6.0n
+XLD vdd d ind_q10 l=6.3n
 XCOUT d rf_out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * bias

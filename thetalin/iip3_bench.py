@@ -6,7 +6,11 @@ import sys
 from pathlib import Path
 
 from thetalin import register_sim, search, twotone
-from thetalin.measure import PINS_DBM
+from thetalin.measure import PINS_DBM, intercept, levels_of
+
+# A shipped part is trimmed once at the tester's temperature
+TESTER_TEMPERATURE_C = 27
+FIELD_TEMPERATURES_C = (-20, 85)
 
 IREF_A = 20e-6
 
@@ -18,9 +22,10 @@ class SimulatedTester(search.Instrument):
     ngspice two-tone run. A real bench would drive the serial pins instead.
     """
 
-    def __init__(self, folder, build_dir=None):
+    def __init__(self, folder, build_dir=None, temperature=None):
         self.folder = Path(folder)
         self.build_dir = build_dir
+        self.temperature = temperature
         self.operations = [register_sim.Reset()]
         self.forced = False
         self.outputs = register_sim.run(self.operations, build_dir)[-1]
@@ -43,6 +48,8 @@ class SimulatedTester(search.Instrument):
 
     def two_tone(self, pin_dbm, temperature=None):
         code = self.outputs.trim
+        if temperature is None:
+            temperature = self.temperature
         run = twotone.run_two_tone(
             code, pin_dbm, folder=self.folder / twotone.run_name(code, pin_dbm, temperature),
             sel=self.selected(), temperature=temperature)
@@ -58,19 +65,40 @@ def supply_power_mw(tester, code, pin_dbm):
     return 1e3 * vdd * (tester.last_run.supply_current_a + IREF_A)
 
 
+def report_held(tester, result):
+    """IIP3 and slope of the 27 C code at both ends of the temperature range."""
+    tester.write_frame(search.frame_bits(search.SEL_OFF, result.code))
+    worst = None
+    for temperature in FIELD_TEMPERATURES_C:
+        low, high = (levels_of(tester.two_tone(pin, temperature)) for pin in PINS_DBM)
+        point = intercept(PINS_DBM[0], low, PINS_DBM[1], high)
+        print(f"code {result.code} held at {temperature} C: IIP3 {point.iip3_dbm:.2f} dBm, "
+              f"slope {point.slope:.2f}")
+        if worst is None or point.iip3_dbm < worst.iip3_dbm:
+            worst = point
+    print(f"trim_code = {result.code}")
+    print(f"iip3_dbm = {worst.iip3_dbm:.3f}")
+    print(f"im3_slope = {worst.slope:.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/trim)")
     parser.add_argument("--table", action="store_true", help="print the search as a table")
+    parser.add_argument("--held", action="store_true",
+                        help="trim at 27 C, then hold the code at -20 and 85 C")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/trim")
     folder.mkdir(parents=True, exist_ok=True)
-    tester = SimulatedTester(folder)
+    tester = SimulatedTester(folder, temperature=TESTER_TEMPERATURE_C if args.held else None)
     if tester.outputs.trim != 16 or tester.selected() != search.SEL_OFF:
         raise search.SearchError(f"register after reset holds {tester.outputs}, not code 16 with sel 0")
 
     result = search.trim(tester)
+    if args.held:
+        return report_held(tester, result)
     power = supply_power_mw(tester, result.code, PINS_DBM[0])
 
     for entry in result.log:
