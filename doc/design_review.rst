@@ -48,7 +48,7 @@ specification. Status is as of the first transistor-level circuit.
      - The noise budget left out the mixer load and the cascode node.
      - serious
      - Gm floor at code 0 and the load terms budgeted.
-     - nf row at every corner and temperature, met (worst 3.6 dB, ss, 85 C).
+     - nf row at every corner and temperature, met (worst 3.46 dB, ss, 85 C).
    * - R6
      - A slipped current-reading frame selects vb while the tester forces the
        pin.
@@ -63,7 +63,9 @@ specification. Status is as of the first transistor-level circuit.
        with high resistance.
      - moderate
      - Gain at the trimmed code at most 14 dB.
-     - Crossing run at ff, 85 C, high resistance and capacitance, not run yet.
+     - Crossing run at ff, 85 C, high resistance and capacitance, not run
+       yet. The trimmed code gives 14.3 dB at tt, so the ceiling is missed
+       and listed as pending.
    * - R8
      - ngspice gives the source resistor the circuit temperature.
      - moderate
@@ -90,14 +92,16 @@ specification. Status is as of the first transistor-level circuit.
      - The gate node settles to 0.1% in about 0.94 us at ss.
      - minor
      - RB of 5 to 10 kohm, 1.5 us of settling in the chip bench.
-     - chip bench, met at tt.
+     - chip bench at every corner, met (10.8 dB at ff).
    * - S1
      - A part trimmed once at the tester's temperature can sit several codes
        off its peak at -20 or 85 C, while the iip3 bench trims again at each
        corner.
      - serious
-     - A row that trims at 27 C and holds that code at -20 and 85 C.
-     - Not built yet, listed as pending.
+     - A project row trims at 27 C at each process corner and holds that
+       code at -20 and 85 C.
+     - iip3held bench, rows iip3_held and im3_slope_held, met (worst
+       1.61 dBm, tt).
    * - S2
      - The chip row passes when the serial write has no effect, because every
        code meets the gain row.
@@ -105,4 +109,4 @@ specification. Status is as of the first transistor-level circuit.
      - The chip bench writes code 1 and gives no gain unless the settled core
        current is within 20% of 2.06 mA (code 16 and reversed bits give
        3.03 mA).
-     - chip bench, met at tt (2.17 mA).
+     - chip bench at every corner, met (2.11 to 2.24 mA read back).
