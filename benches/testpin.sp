@@ -40,6 +40,10 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     let icore_ma = 1000*icore
     echo "core_ma_code$k = $&icore_ma"
   end
+  if $k = 31
+    let stack_top = v(xdut.top)
+    echo "stack_top_v = $&stack_top"
+  end
   destroy all
 end
 echo "error_pct = $worst_error"

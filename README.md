@@ -34,7 +34,7 @@ Every figure below comes from `signoff run signoff/thetalin.toml` on the schemat
 | Test-pin error, sigma of 20 mismatch samples (%) | 2.53 | | reported | testpin |
 | Whole circuit, code 1 written over the serial port, gain (dB) | 11.74 | 10.84 (ff) | at least 10 | chip |
 
-The core current runs from 2.10 mA at code 0 through 3.10 mA at code 15 to 4.15 mA at code 31 (testpin, tt, 27 C). The figures still open, the blocks not drawn and the parts not built are listed in `signoff/pending`, which CI prints.
+The core current runs from 2.10 mA at code 0 through 3.10 mA at code 15 to 4.15 mA at code 31 (testpin, tt, 27 C). The replica stack top at code 31 is 1.13 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top, testpin, ss_cold, schematic). The figures still open, the blocks not drawn and the parts not built are listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -92,4 +92,4 @@ make test   # pytest, the Icarus register test, then signoff run on every config
 
 ## Documents
 
-`doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/notes/` holds a short note for each design failure met, with its cause and fix.
+`doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/crossings.rst` gives the one-off runs at the corners where the specification's ranges cross. `doc/notes/` holds a short note for each design failure met, with its cause and fix.
