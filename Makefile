@@ -8,9 +8,47 @@ CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/thetalin_serial.sv
 BUILD := build/rtl
 
-.PHONY: all rtl trim test pytest logic-bench signoff clean
+.PHONY: all rtl layout extracted images trim maps code-sweep test pytest logic-bench signoff clean
 
-all: rtl trim
+all: rtl layout trim
+
+# drawn blocks, one Magic script each, GDS in build/layout
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set)
+endif
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(wildcard layout/*.tcl)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(DRAWN))
+
+layout: $(LAYOUTS)
+
+# Magic exits 0 after a Tcl error in the script, so the old GDS is removed
+# first and any error line in the log fails the build.
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl)
+	mkdir -p build/layout/$*
+	rm -f build/layout/$*/$*.gds $@
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $<) < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	! grep -i "error" build/layout/$*/magic.log || { echo "$<: Magic reported an error"; exit 1; }
+	test -s build/layout/$*/$*.gds || { echo "$<: no $*.gds written"; tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# pictures of the drawn blocks for the documents
+images: $(LAYOUTS)
+	mkdir -p doc/images
+	for gds in $(LAYOUTS); do \
+		klayout -zz -r doc/plots/layout_png.py -rd gds=$$gds -rd png=doc/images/$$(basename $$gds .gds).png || exit 1; \
+	done
+
+# Extracted netlists for plain runs, the core's with its fingers merged
+extracted: build/extracted/lna_core_merged.spice build/extracted/lna_replica.spice build/extracted/lna_dac.spice
+
+build/extracted/lna_replica.spice build/extracted/lna_dac.spice: build/extracted/%.spice: build/layout/%.gds spice/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
+
+build/extracted/lna_core_merged.spice: build/layout/lna_core.gds spice/lna_core.spice spice/merge_fingers.py
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
+	$(PYTHON) spice/merge_fingers.py build/extracted/lna_core.spice $@
 
 # register images for Icarus, the tester and d_cosim
 rtl: $(BUILD)/tb_thetalin_serial.vvp $(BUILD)/thetalin_serial_cosim.inc
@@ -25,13 +63,30 @@ $(BUILD)/thetalin_serial_cosim.vvp: $(RTL) benches/thetalin_serial_cosim.sv
 
 $(BUILD)/thetalin_serial_cosim.inc: $(BUILD)/thetalin_serial_cosim.vvp
 	printf '.model thetalin_serial_rtl d_cosim simulation="ivlng" delay=100p sim_args=["%s"]\n' "$(abspath $<)" > $@
+	printf '.include %s\n' "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" >> $@
 
 spice/lna_dac.spice: spice/lna_dac.py
 	$(PYTHON) $<
 
 # production trim and IIP3 at typical
-trim: rtl
+trim: rtl extracted
 	$(PYTHON) -m thetalin.iip3_bench --table
+
+# IIP3 against core current for each candidate, and over the codes; outside CI
+CANDIDATES := $(notdir $(wildcard spice/candidates/*))
+maps: $(addprefix map-,design $(CANDIDATES))
+
+map-%_extracted: extracted
+	mkdir -p doc/maps
+	$(PYTHON) -m thetalin.current_map $* --extracted $(if $(filter design,$*),--slope) --output doc/maps/$*_extracted.rst
+
+map-%:
+	mkdir -p doc/maps
+	$(PYTHON) -m thetalin.current_map $* $(if $(filter design,$*),--slope) --output doc/maps/$*.rst
+
+code-sweep: extracted
+	mkdir -p doc/maps
+	$(PYTHON) -m thetalin.code_sweep --extracted --output doc/maps/code_sweep_tt.rst
 
 logic-bench: $(BUILD)/tb_thetalin_serial.vvp
 	vvp -n $<
@@ -39,13 +94,13 @@ logic-bench: $(BUILD)/tb_thetalin_serial.vvp
 pytest:
 	$(PYTHON) -m pytest -q tests/python
 
-signoff: rtl
+signoff: rtl layout extracted
 	@for config in $(CHECKED); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: rtl pytest logic-bench signoff
+test: rtl layout extracted pytest logic-bench signoff
 
 clean:
 	rm -rf build

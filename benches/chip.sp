@@ -45,8 +45,8 @@ echo "core_ma = $&icore_ma"
 echo "trim0_level = $&trim0_v"
 echo "trim4_reset_level = $&trim4_reset"
 
-* code 1 gives 2.06 mA nominal, reset code 16 and reversed bits give 3.03 mA
-if abs(icore_ma/2.06 - 1) < 0.2
+* code 1 gives 2.07 mA at tt (testpin bench), reset code 16 and reversed bits give 3.02 mA
+if abs(icore_ma/2.07 - 1) < 0.2
   echo "gain_db = $&gain"
 else
   echo "chip: core current $&icore_ma mA is not that of code 1, gain withheld"

@@ -1,12 +1,11 @@
 * thetalin serial test register for the chip bench, RTL run in Icarus through d_cosim
 
-* Model card of the RTL image
-* The build writes it with the absolute path of the vvp image, because ivlng
-* opens that path from the working directory of ngspice. This include is found
-* relative to this file, wherever the deck runs.
+* Model card of the RTL image and the kit's buffer cells
+* The build writes it with the absolute paths of the vvp image and of the
+* cell library under PDK_ROOT, because ivlng opens its path from the working
+* directory of ngspice. This include is found relative to this file, wherever
+* the deck runs.
 .include ../build/rtl/thetalin_serial_cosim.inc
-
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Register, bridges and output buffers
 * The input bridge has a single threshold (in_low = in_high). A band between

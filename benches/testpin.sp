@@ -24,6 +24,8 @@ XMIX rf_out 0 mixer_load
 .control
 set num_threads=1
 set worst_error = -1
+set worst_step = 1e9
+set previous = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $k
   reset
@@ -36,6 +38,16 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   if $error_value > $worst_error
     set worst_error = $error_value
   end
+  let icore_ua = 1e6*icore
+  set icore_ua_value = "$&icore_ua"
+  if $k > 0
+    let step = $icore_ua_value - $previous
+    set step_value = "$&step"
+    if $step_value < $worst_step
+      set worst_step = $step_value
+    end
+  end
+  set previous = $icore_ua_value
   if $k = 0 or $k = 15 or $k = 31
     let icore_ma = 1000*icore
     echo "core_ma_code$k = $&icore_ma"
@@ -47,6 +59,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   destroy all
 end
 echo "error_pct = $worst_error"
+echo "core_step_min_ua = $worst_step"
 
 * pin forced at vdd while vb is selected, as after a slipped frame
 alterparam code = 31

@@ -1,7 +1,4 @@
 * thetalin top level and its bench-side loads, shared by the decks
 .include $ROOT/spice/thetalin.spice
-.include $ROOT/spice/wires/lna_core_wires.spice
-.include $ROOT/spice/wires/lna_replica_wires.spice
-.include $ROOT/spice/wires/lna_dac_wires.spice
 .include $ROOT/spice/wires/lna_testmux_wires.spice
 .include $ROOT/benches/mixer_load.spice

@@ -4,7 +4,9 @@ Design review of thetalin
 The plan was broken by working concrete cases through it before any circuit
 was drawn. Each finding is kept below with the run that covers it now. A
 second set of cases (S1, S2) came from a later reading of the plan and the
-specification. Status is as of the first transistor-level circuit.
+specification, and R13 to R19 from the current maps of the first transistor
+circuit and a review of a raised-drain bias. Status is as of the drawn core,
+replica and DAC, simulated from their extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -21,23 +23,29 @@ specification. Status is as of the first transistor-level circuit.
      - serious
      - Replica and copy carry 20 times that resistance (26 ohm of
        res_generic_po) under M1r and M1c.
-     - testpin row at every code, corner and temperature, met. The planted
-       fault that drops both resistors misses the row (7.7 to 9.7% at tt).
+     - testpin row at every code, corner and temperature, met on the drawn
+       core and replica (worst 2.06%, ss, 85 C). The planted fault that
+       dropped both resistors patched the schematic alone, which no longer
+       reaches the drawn replica, so it was replaced (see R2).
    * - R2
      - With atest forced at 1.2 V the copy drain sits 0.7 V under the core
        drain and M1's drain voltage moves the current 2 to 10%.
      - serious
      - atest is forced at vdd for the current reading, through a gate that
        drops at most 22 mV at 200 uA.
-     - testpin row at ff, 1.98 V, 85 C, met.
+     - testpin row at ff, 1.98 V, 85 C, met (1.07%). The planted fault that
+       gives the copy gate the bias gates' 1/0.5 um pfet misses the row
+       (29.8% at tt).
    * - R3
      - A single-power search picks a fifth-order cancellation with an IM3
        slope of 0.1 to 1.3.
      - serious
      - Bracket at -35 dBm in at most 6 codes, then both powers at the best
        code and its neighbours, keeping only slopes of 2.5 to 3.5.
-     - pytest case with a synthetic null of invalid slope, and the im3_slope
-       row at every corner.
+     - pytest case with a synthetic null of invalid slope, pytest cases with
+       a broad plateau of invalid slopes as met at the ff, 85 C, 1.62 V
+       crossing (see the crossing runs), and the im3_slope row at every
+       corner.
    * - R4
      - A third-order model has an infinite IIP3 at its null.
      - serious
@@ -48,7 +56,8 @@ specification. Status is as of the first transistor-level circuit.
      - The noise budget left out the mixer load and the cascode node.
      - serious
      - Gm floor at code 0 and the load terms budgeted.
-     - nf row at every corner and temperature, met (worst 3.46 dB, ss, 85 C).
+     - nf row at every corner and temperature, met on the drawn core (worst
+       4.12 dB, ss, 85 C).
    * - R6
      - A slipped current-reading frame selects vb while the tester forces the
        pin.
@@ -57,16 +66,15 @@ specification. Status is as of the first transistor-level circuit.
        10 kohm, the tester writes sel 0 before a mode change.
      - Icarus register test (7- and 9-bit frames, lone sle, bit 7 set),
        pytest of the register model, and the testpin deck's forced-pin case
-       (vb_forced_core_ma, 4.9 mA at tt, code 31).
+       (vb_forced_core_ma, 4.7 mA at tt, code 31).
    * - R7
      - The off mixer switch nears threshold at 0.25 V of swing at ff, 85 C
        with high resistance.
      - moderate
      - Gain at the trimmed code at most 14 dB.
-     - Crossing run at ff, 85 C, high resistance and capacitance, which gave
-       IIP3 2.15 dBm and an IM3 slope of 2.82, so the switch shows no cost. The trimmed
-       code gives 14.3 dB at tt, so the ceiling itself is missed and listed
-       as pending.
+     - Crossing run at ff, 85 C, high resistance and capacitance (see the
+       crossing runs). The trimmed code gives 14.7 dB at tt (ac bench, code 15, extracted core), so the
+       ceiling itself is missed and listed as pending.
    * - R8
      - ngspice gives the source resistor the circuit temperature.
      - moderate
@@ -82,19 +90,21 @@ specification. Status is as of the first transistor-level circuit.
      - At Qin 1.5, Lg reaches 9.2 nH and 1.1 dB of loss.
      - moderate
      - Qin 1.0 to 1.25.
-     - ac bench. Lg 6.0 nH and Ls 0.8 nH give Qin near 1.04.
+     - ac bench. Lg 7.27 nH and Ls 0.8 nH give Qin near 1.24, taken as
+       omega (Lg + Ls) / 2 Rs.
    * - R11
      - The stack top at ss, -20 C, 1.62 V, code 31 came to 1.285 V by hand.
      - minor
      - Budget 1.25 V, lvt devices allowed.
-     - On transistors an lvt cascode gave 1.59 V. A native cascode brings it
-       to 1.13 V. Project row stack_top in the testpin bench at every corner
-       and temperature, met.
+     - On transistors an lvt cascode gave 1.59 V. A native cascode brought it
+       to 1.13 V, and the wider native cascode of the drawn core to 1.02 V.
+       Project row stack_top in the testpin bench at every corner and
+       temperature, met.
    * - R12
      - The gate node settles to 0.1% in about 0.94 us at ss.
      - minor
      - RB of 5 to 10 kohm, 1.5 us of settling in the chip bench.
-     - chip bench at every corner, met (10.8 dB at ff).
+     - chip bench at every corner, met (12.84 dB at ff, 13.19 dB at tt).
    * - S1
      - A part trimmed once at the tester's temperature can sit several codes
        off its peak at -20 or 85 C, while the iip3 bench trims again at each
@@ -102,13 +112,65 @@ specification. Status is as of the first transistor-level circuit.
      - serious
      - A project row trims at 27 C at each process corner and holds that
        code at -20 and 85 C.
-     - iip3held bench, rows iip3_held and im3_slope_held, met (worst
-       1.61 dBm, tt).
+     - iip3held bench, rows iip3_held and im3_slope_held, met (worst 0.61 dBm, tt at -20 C, slope 2.85).
    * - S2
      - The chip row passes when the serial write has no effect, because every
        code meets the gain row.
      - serious
      - The chip bench writes code 1 and gives no gain unless the settled core
-       current is within 20% of 2.06 mA (code 16 and reversed bits give
-       3.03 mA).
-     - chip bench at every corner, met (2.11 to 2.24 mA read back).
+       current is within 20% of 2.07 mA (code 16 and reversed bits give
+       3.02 mA at tt).
+     - chip bench at every corner, met (1.99 to 2.19 mA read back).
+   * - R13
+     - The first circuit's IIP3 peak lies near 8.2 mA, above the 2 to 4 mA
+       of the codes, so the search writes code 31 and the trim does nothing
+       (`make map-landed`).
+     - serious
+     - A 10 pF cascode gate bypass, 20 native cascode devices of 80/0.65 um,
+       M1 at 400 um and Ld at 5.6 nH put one maximum at 2.9 mA at tt
+       (`make map-design_extracted`).
+     - Project row trim_interior (written code 1 to 30, every corner), the
+       32-code sweep at tt (`make code-sweep`) and the current maps in
+       doc/maps.
+   * - R14
+     - A cascoded diode cannot hold the replica's M1r at a raised drain, so
+       the core current span moves by about 20%.
+     - serious
+     - No drain offset is used. The stacked-diode replica stays, and the
+       core runs 3 to 11% above 20 times the replica from the native
+       cascode's drain pull, which the DAC's 33-unit diode centres.
+     - Project rows span_code0 and span_code31 (within 10% of 2 and 4 mA,
+       every corner and temperature).
+   * - R15
+     - A cascode leg for a 0.45 V drain offset leaves its current source no
+       headroom at 1.62 V.
+     - serious
+     - No separate cascode leg. The wider cascode lowered the stack top.
+     - stack_top row at every corner and temperature.
+   * - R16
+     - With M1's drain raised 0.45 V the core cascode keeps too little
+       saturation margin at ss, -20 C, 1.62 V.
+     - serious
+     - No raised drain.
+     - ac and iip3 benches at ss_cold and the crossing run at ss, -20 C,
+       1.62 V.
+   * - R17
+     - A resistor-set drain offset moves the peak over the resistor corners.
+     - moderate
+     - No resistor in the bias path sets the peak. Its position now follows
+       the cascode and its bypass capacitor, both at every corner.
+     - iip3 and iip3held benches at every corner.
+   * - R18
+     - The native cascode's model changes bins at 0.6 um, and results near
+       the edge come from the fit.
+     - moderate
+     - The cascode is 0.65 um, and the neighbouring lengths were mapped on
+       the schematic (0.63 and 0.67 um, `make map-cascode_0p63`,
+       `make map-cascode_0p67`), each with one maximum.
+     - The candidate maps in doc/maps.
+   * - R19
+     - Two IIP3 maxima inside the range can trap a bracketing search.
+     - moderate
+     - The design's extracted map has one maximum between 1.1 and 9.7 mA.
+     - The 32-code sweep at tt, and the trim row once the model is built.
+

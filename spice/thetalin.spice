@@ -4,29 +4,28 @@
 * input match
 * 10 pF is -j6.5 ohm at 2.44 GHz, absorbed in Lg
 XCIN rf_in gin sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XLG gin g ind_q10 l=6.0n
+XLG gin g ind_q10 l=7.27n
 XLS s vss ind_q10 l=0.8n
 * gate bias feed, 7.5 kohm keeps its noise small and settling under 1.5 us
 XRB vb g vss sky130_fd_pr__res_high_po w=1 l=21
 
 * core and load
 XCORE g s d top vss lna_core
-XLD vdd d ind_q10 l=6.3n
+* 5.6 nH tunes the drain with the drawn core's capacitance, which sharpens the IIP3 peak
+XLD vdd d ind_q10 l=5.6n
 XCOUT d rf_out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * bias
 XDAC iref top trim0 trim1 trim2 trim3 trim4 vdd vss lna_dac
 XREP top vb icopy vss lna_replica
 * cascode gate and replica gate bypass
-XCTOP top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 10 pF holds the cascode gate near ground at 2.44 GHz, which sets the IIP3 peak
+XCTOP top vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCVB vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * test pin
 XMUX vb icopy atest ven ien vdd vss lna_testmux
 
-* estimated wire loads
-XWCORE g s d top vss lna_core_wires
-XWREP top vb icopy vss lna_replica_wires
-XWDAC iref top vss lna_dac_wires
+* estimated wire loads of the block not drawn
 XWMUX vb icopy atest vss lna_testmux_wires
 .ends thetalin

@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from thetalin import register_sim, search, twotone
@@ -13,6 +14,9 @@ TESTER_TEMPERATURE_C = 27
 FIELD_TEMPERATURES_C = (-20, 85)
 
 IREF_A = 20e-6
+
+# Points measured side by side, one ngspice thread each
+PARALLEL_RUNS = int(os.environ.get("THETALIN_PARALLEL_RUNS", "4"))
 
 
 class SimulatedTester(search.Instrument):
@@ -29,6 +33,7 @@ class SimulatedTester(search.Instrument):
         self.operations = [register_sim.Reset()]
         self.forced = False
         self.outputs = register_sim.run(self.operations, build_dir)[-1]
+        self.runs = {}
 
     def write_frame(self, bits):
         self.operations.append(register_sim.Frame(bits))
@@ -47,14 +52,36 @@ class SimulatedTester(search.Instrument):
         return search.SEL_OFF
 
     def two_tone(self, pin_dbm, temperature=None):
-        code = self.outputs.trim
-        if temperature is None:
-            temperature = self.temperature
-        run = twotone.run_two_tone(
-            code, pin_dbm, folder=self.folder / twotone.run_name(code, pin_dbm, temperature),
-            sel=self.selected(), temperature=temperature)
-        self.last_run = run
-        return run.waveform
+        return self.two_tone_many([(None, pin_dbm, temperature)])[0]
+
+    def two_tone_many(self, requests):
+        """Each frame goes through the register in turn, then the runs go side by side.
+
+        A request is (frame bits or None for the frame already written, pin_dbm)
+        with an optional temperature.
+        """
+        jobs = []
+        for request in requests:
+            bits, pin_dbm = request[:2]
+            temperature = request[2] if len(request) > 2 else None
+            if bits is not None:
+                self.write_frame(bits)
+                self.release_force()
+            if temperature is None:
+                temperature = self.temperature
+            jobs.append((self.outputs.trim, self.selected(), pin_dbm, temperature))
+
+        def run(job):
+            code, sel, pin_dbm, temperature = job
+            folder = self.folder / twotone.run_name(code, pin_dbm, temperature)
+            return twotone.run_two_tone(code, pin_dbm, folder=folder, sel=sel, temperature=temperature)
+
+        # A point measured before (the trimmed code's, for the power) is not run again
+        fresh = [job for job in dict.fromkeys(jobs) if job not in self.runs]
+        with ThreadPoolExecutor(max_workers=max(1, min(PARALLEL_RUNS, len(fresh)))) as pool:
+            self.runs.update(zip(fresh, pool.map(run, fresh)))
+        self.last_run = self.runs[jobs[-1]]
+        return [self.runs[job].waveform for job in jobs]
 
 
 def supply_power_mw(tester, code, pin_dbm):
@@ -68,9 +95,11 @@ def supply_power_mw(tester, code, pin_dbm):
 def report_held(tester, result):
     """IIP3 and slope of the 27 C code at both ends of the temperature range."""
     tester.write_frame(search.frame_bits(search.SEL_OFF, result.code))
+    requests = [(None, pin, temperature) for temperature in FIELD_TEMPERATURES_C for pin in PINS_DBM]
+    waves = iter(tester.two_tone_many(requests))
     worst = None
     for temperature in FIELD_TEMPERATURES_C:
-        low, high = (levels_of(tester.two_tone(pin, temperature)) for pin in PINS_DBM)
+        low, high = (levels_of(next(waves)) for _ in PINS_DBM)
         point = intercept(PINS_DBM[0], low, PINS_DBM[1], high)
         print(f"code {result.code} held at {temperature} C: IIP3 {point.iip3_dbm:.2f} dBm, "
               f"slope {point.slope:.2f}")

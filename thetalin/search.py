@@ -51,6 +51,19 @@ class Instrument(ABC):
     def two_tone(self, pin_dbm):
         """Two-tone test at pin_dbm per tone: measure.ToneLevels or measure.Waveform."""
 
+    def two_tone_many(self, requests):
+        """Two-tone tests of several (frame bits, pin_dbm) requests, results in order.
+
+        A tester that can measure points side by side overrides this; each
+        frame is still written before its own point.
+        """
+        results = []
+        for bits, pin_dbm in requests:
+            self.write_frame(bits)
+            self.release_force()
+            results.append(self.two_tone(pin_dbm))
+        return results
+
 
 @dataclass(frozen=True)
 class Measurement:
@@ -105,6 +118,32 @@ class _Session:
         self.levels[key] = levels
         self.log.append(Measurement(code, pin_dbm, tuple(levels.fund_dbm), tuple(levels.im3_dbm)))
         return levels
+
+    def measure_many(self, points):
+        """Measure (code, pin_dbm) points that do not depend on each other in one batch."""
+        wanted = []
+        for point in points:
+            if point not in self.levels and point not in wanted:
+                wanted.append(point)
+        new_codes = []
+        for code, _ in wanted:
+            if code not in self.codes and code not in new_codes:
+                new_codes.append(code)
+        if len(new_codes) > self.remaining:
+            raise SearchError(f"codes {new_codes} would exceed the budget of {self.budget} codes")
+        self.codes.extend(new_codes)
+
+        # Register writes keep sel at 0, so the atest pin stays disconnected.
+        results = self.instrument.two_tone_many(
+            [(frame_bits(SEL_OFF, code), pin_dbm) for code, pin_dbm in wanted])
+        if len(results) != len(wanted):
+            raise SearchError(f"{len(wanted)} points asked, {len(results)} measured")
+        self.loaded = wanted[-1][0] if wanted else self.loaded
+        for (code, pin_dbm), result in zip(wanted, results):
+            levels = levels_of(result)
+            self.levels[(code, pin_dbm)] = levels
+            self.log.append(Measurement(code, pin_dbm, tuple(levels.fund_dbm), tuple(levels.im3_dbm)))
+        return [self.levels[point] for point in points]
 
 
 def _bracket(score, count, budget):
@@ -169,27 +208,58 @@ def trim(instrument, pins_dbm=PINS_DBM, budget=CODE_BUDGET, bracket_budget=BRACK
     # with a slope near 1, so only the slope decides which intercepts count.
     intercepts = {}
 
-    def measure_both(code):
-        intercepts[code] = intercept(
-            low_pin, session.measure(code, low_pin), high_pin, session.measure(code, high_pin))
+    def measure_both(codes):
+        points = [(code, pin) for code in codes for pin in (low_pin, high_pin)]
+        session.measure_many(points)
+        for code in codes:
+            intercepts[code] = intercept(low_pin, session.levels[(code, low_pin)],
+                                         high_pin, session.levels[(code, high_pin)])
 
-    for code in (centre - 1, centre, centre + 1):
-        if 0 <= code < CODES:
-            measure_both(code)
+    measure_both([code for code in (centre - 1, centre, centre + 1) if 0 <= code < CODES])
 
-    # Widen past invalid edges while codes remain. The valid IIP3 falls away
-    # from the peak on either side, so a valid edge needs nothing beyond it.
-    while session.remaining > 0:
+    def affordable(codes):
+        """The codes, in order, that the budget still allows."""
+        kept, new = [], 0
+        for code in codes:
+            cost = 0 if code in session.codes else 1
+            if new + cost <= session.remaining:
+                kept.append(code)
+                new += cost
+        return kept
+
+    # Widen past invalid edges. A bracket code beyond an invalid edge already
+    # has its -35 dBm point and costs no code, so it comes before the next
+    # code out; a broad fifth-order plateau can cover more codes than the
+    # budget. The valid IIP3 falls away from the peak, so a valid edge needs
+    # nothing beyond it.
+    jumped = set()
+    while True:
         first, last = min(intercepts), max(intercepts)
         wanted = []
         if not intercepts[first].valid and first > 0:
-            wanted.append(first - 1)
+            below = [code for code in scores if code < first]
+            wanted.append(max(below) if below else first - 1)
         if not intercepts[last].valid and last < CODES - 1:
-            wanted.append(last + 1)
+            above = [code for code in scores if code > last]
+            wanted.append(min(above) if above else last + 1)
+        wanted = affordable(wanted)
         if not wanted:
             break
-        for code in wanted[: session.remaining]:
-            measure_both(code)
+        jumped.update(code for code in wanted if code not in (first - 1, last + 1))
+        measure_both(wanted)
+
+    # Codes passed over by a jump lie between a valid code and the invalid
+    # ones, nearer the peak. Step in from the valid code while it stays valid.
+    for start in sorted(jumped):
+        if not intercepts[start].valid:
+            continue
+        step = 1 if start < centre else -1
+        code = start + step
+        while code not in intercepts and affordable([code]):
+            measure_both([code])
+            if not intercepts[code].valid:
+                break
+            code += step
 
     valid = {code: result for code, result in intercepts.items() if result.valid}
     if not valid:

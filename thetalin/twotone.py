@@ -1,7 +1,9 @@
 """Two-tone transient of the thetalin top level in ngspice."""
 
+import importlib.util
 import os
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,20 +23,21 @@ CELL_FILES = [
     ROOT / "spice" / "lna_testmux.spice",
 ]
 
-# Top level and its estimated wire loads
+# Top level and the estimated wire loads of the block not drawn
 INCLUDES = [
-    ROOT / "spice" / "wires" / "lna_core_wires.spice",
-    ROOT / "spice" / "wires" / "lna_replica_wires.spice",
-    ROOT / "spice" / "wires" / "lna_dac_wires.spice",
     ROOT / "spice" / "wires" / "lna_testmux_wires.spice",
     ROOT / "spice" / "thetalin.spice",
 ]
+
+# Extracted netlists of the drawn blocks, written by make extracted
+EXTRACTED = ROOT / "build" / "extracted"
 
 # Bench load on rf_out, the mixer switch input
 LOAD_INCLUDES = [ROOT / "benches" / "mixer_load.spice"]
 LOAD_LINES = ["XMIX rf_out 0 mixer_load"]
 
-PLAIN_LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+# models of a plain run, below $PDK_ROOT
+PLAIN_LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 PLAIN_CORNER = "tt"
 PLAIN_VDD = 1.8
 
@@ -45,6 +48,11 @@ SOURCE_OHMS = 50.0
 RELTOL = 1e-4
 OUTPUT_NAME = "rf_out.txt"
 DECK_NAME = "twotone.spice"
+
+# ngspice reads .spiceinit from the folder it runs in. The kit's models need
+# the HSPICE-compatible mode: without it a multi-finger device (nf above 1)
+# drew 14% more current than the same device drawn finger by finger.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 LOG_NAME = "ngspice.log"
 
 
@@ -74,6 +82,30 @@ def run_name(code, pin_dbm, temperature=None):
     return name if temperature is None else f"{name}_{temperature:g}c"
 
 
+def extracted_cells(cells):
+    """Each cell's extracted netlist where one was built (collapsed fingers first), else the cell."""
+    picked = []
+    for path in cells:
+        stem = Path(path).stem
+        for own in (EXTRACTED / f"{stem}_merged.spice", EXTRACTED / f"{stem}.spice"):
+            if own.is_file():
+                picked.append(own)
+                break
+        else:
+            picked.append(Path(path))
+    return picked
+
+
+def plain_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root) / PLAIN_LIBRARY
+    if not path.is_file():
+        raise SimulationError(f"no model library at {path}")
+    return path
+
+
 def signoff_setup():
     """Header, netlist and vdd from the sign-off environment, or the plain tt setup."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -91,8 +123,9 @@ def signoff_setup():
 
 def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=search.SEL_OFF,
                   includes=None, load_includes=None, load_lines=None, output=OUTPUT_NAME,
-                  temperature=None):
+                  temperature=None, iref_a=IREF_A, cell_files=None, probes=()):
     includes = INCLUDES if includes is None else includes
+    cell_files = CELL_FILES if cell_files is None else cell_files
     load_includes = LOAD_INCLUDES if load_includes is None else load_includes
     load_lines = LOAD_LINES if load_lines is None else load_lines
     emf = measure.emf_amplitude(pin_dbm, SOURCE_OHMS)
@@ -103,13 +136,13 @@ def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=search.SEL_
 
     # Models and netlists
     if header is None:
-        lines.append(f".lib {PLAIN_LIBRARY} {PLAIN_CORNER}")
+        lines.append(f".lib {plain_library()} {PLAIN_CORNER}")
     else:
         lines.append(f".include {Path(header).resolve()}")
     if netlist is not None:
         lines.append(f".include {Path(netlist).resolve()}")
     else:
-        lines.extend(f".include {Path(path).resolve()}" for path in CELL_FILES)
+        lines.extend(f".include {Path(path).resolve()}" for path in cell_files)
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
     for path in list(includes) + list(load_includes):
@@ -123,7 +156,7 @@ def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=search.SEL_
 
     # Supply, reference and register outputs
     lines.append(f"VDD vdd 0 DC {vdd:g}")
-    lines.append(f"IREF 0 iref DC {IREF_A:g}")
+    lines.append(f"IREF 0 iref DC {iref_a:g}")
     for pin, level in levels.items():
         lines.append(f"V{pin.upper()} {pin} 0 DC {vdd * level:g}")
     # The released test pin and the coupled output get 1 Gohm to ground,
@@ -148,10 +181,44 @@ def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=search.SEL_
     lines.append("run")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
-    lines.append(f"wrdata {output} v(rf_out) i(VDD)")
+    lines.append(" ".join([f"wrdata {output} v(rf_out) i(VDD)", *probes]))
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def _merge_module():
+    spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "spice" / "merge_fingers.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+_merged = {}
+_merge_lock = threading.Lock()
+
+
+def collapsed_netlist(netlist, folder):
+    """The sign-off netlist with each extracted block's parallel fingers as one instance.
+
+    The two-tone runs have no mismatch samples, so the collapsed copy is the
+    same circuit, and a run with the drawn core takes a third of the time.
+    """
+    netlist = Path(netlist).resolve()
+    with _merge_lock:
+        if netlist not in _merged:
+            merge = _merge_module()
+            target = Path(folder) / "cells_collapsed.spice"
+            try:
+                target.write_text(merge.rewrite(netlist.read_text(), netlist.name))
+            except merge.NetlistError as error:
+                raise SimulationError(f"cannot collapse {netlist}: {error}") from error
+            _merged[netlist] = target
+        return _merged[netlist]
+
+
+def write_spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
 
 
 def run_two_tone(code, pin_dbm, folder=None, sel=search.SEL_OFF, ngspice="ngspice",
@@ -166,12 +233,18 @@ def run_two_tone(code, pin_dbm, folder=None, sel=search.SEL_OFF, ngspice="ngspic
     folder.mkdir(parents=True, exist_ok=True)
 
     header, netlist, vdd = signoff_setup()
+    if netlist is not None:
+        netlist = collapsed_netlist(netlist, folder.parent)
     deck = folder / DECK_NAME
     output = folder / OUTPUT_NAME
     log = folder / LOG_NAME
     if output.exists():
         output.unlink()
-    deck.write_text(two_tone_deck(code, pin_dbm, vdd, header, netlist, sel, temperature=temperature))
+    # A plain run takes the drawn blocks from their extracted netlists.
+    cells = extracted_cells(CELL_FILES) if netlist is None else None
+    deck.write_text(two_tone_deck(code, pin_dbm, vdd, header, netlist, sel, temperature=temperature,
+                                  cell_files=cells))
+    write_spiceinit(folder)
 
     with log.open("w") as stream:
         status = subprocess.run([ngspice, "-b", DECK_NAME], cwd=folder, stdout=stream,

@@ -1,21 +1,48 @@
-IIP3 peak below the trim range
-==============================
+IIP3 peak outside the trim range
+================================
 
-The plan places the IIP3 peak inside the trim range by sizing M1 for its
-third-derivative null (13 uA/um for nfet_01v8_lvt at tt). On the whole
-amplifier the two-tone IM3 null sits at a core current of about 1.5 mA at tt,
-and it hardly moved when M1 was made twice as wide (two-tone sweeps with the
-DAC as an ideal source, tt, schematic). M1 runs in moderate inversion there,
-where gm and its derivatives follow the current and not the width, and the
-output side (load and cascode) shifts the null with the gain.
+The first circuit (M1 480/0.15 um in 120 fingers under a native cascode of
+480/0.8 um with a 1.8 pF gate bypass) had its two-tone IIP3 peak far above
+the 2 to 4 mA trim range. Its current map (`make map-landed`, code 31 with the
+reference current scaled, tt, -30 dBm per tone) rises from -1.6 dBm at
+2.2 mA to +11.1 dBm at 8.2 mA and falls to +4.7 dBm at 10.1 mA, so the
+production search wrote code 31 at every corner and the trim did nothing.
+An earlier version of this note put the null near 1.5 mA. Those sweeps were
+on an ideal DAC source and did not reach past 4.2 mA, and the map contradicts
+them.
 
-Above the null the IIP3 rises slowly with current, from -1.4 dBm at 2.1 mA to
-+1.3 dBm at 4.2 mA in those sweeps, so every code meets the -10 dBm row with
-margin and the search ends at the top of the range. With the real DAC and the
-mixer load the search writes code 31 at every corner, at 1.9 to 2.1 dBm
-(iip3 bench, schematic). The curve over the codes is a shallow valley rather
-than a peak, so the one-peak search holds here only because the high end wins.
+Raising M1's drain did not bring the peak into the range. With the core
+cascode gate held 0.45 V above the replica top by an ideal source
+(`make map-landed_offset`), the peak moved only to 4.7 mA (+3.2 dBm). A
+narrower M1, a longer M1, more degeneration and lower-bin cascode lengths
+(0.5 to 0.58 um) were also mapped by exploratory two-tone runs with an ideal
+replica current. None of them gave one peak inside the range, and the
+lower-bin lengths gave two or three maxima.
 
-This is still open. Moving the null into the range needs a smaller gm per mA
-(stronger inversion), which costs gain at code 0, and the gain row has only
-0.7 dB of margin at ff, 85 C.
+The lever that worked is the cascode and its gate bypass. In the exploratory
+maps (16 cascode devices of 80/0.65 um), a 0.1 pF bypass cost about 7 dB of
+IIP3 at every current, and a 10 pF bypass moved the peak from 4.0 mA to
+3.3 mA against the 1.8 pF of the first circuit. Wider cascodes sharpened the
+peak and shorter ones moved it down. These exploratory runs were kept out of
+the project and ran without the kit's HSPICE-compatible mode (see the note on
+multi-finger devices), so they only show the direction. The design takes 20
+devices of 80/0.65 um with a 10 pF bypass (70 by 70 um of MIM), M1 at 400 um
+and Lg at 7.27 nH, which keeps the input resonance at 2.44 GHz with the
+smaller gate capacitance.
+
+After the core was drawn, Ld went from 6.3 to 5.6 nH (see the note on the
+extracted core). The design's extracted map (`make map-design_extracted`)
+has one maximum, +4.4 dBm at 2.9 mA, and reads +1.1 dBm at 4.0 mA and
+-4.5 dBm at 2.1 mA. The 32-code sweep at tt on the extracted blocks
+(`make code-sweep`) puts the best valid code at 15, +5.5 dBm, 10.2 dB above
+code 0 and 4.5 dB above code 31. Because the native model changes bins at
+0.6 um, the neighbouring cascode lengths were mapped on the schematic as
+well. With one maximum each, the peak sits at 3.3 mA (+5.1 dBm) at 0.63 um,
+3.3 mA (+4.3 dBm) at the design's 0.65 um and 3.6 mA (+2.5 dBm) at 0.67 um
+(`make map-cascode_0p63`, `make map-design`, `make map-cascode_0p67`, on
+0.4 mA steps).
+
+The price is gain. The wider cascode passes more of M1's current at RF, and
+the gain at the trimmed code is above the plan's 14 dB ceiling at tt (see
+the pending list and the crossing runs for the swing at the off mixer
+switch).

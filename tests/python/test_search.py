@@ -300,3 +300,72 @@ def test_best_of_all_rejects_nan():
     curve[4] = (math.nan, 3.0)
     with pytest.raises(SearchError, match="non-finite"):
         search.best_of_all(curve)
+
+
+# Points measured side by side
+
+class BatchBench(FakeBench):
+    """Measures a batch of points at once, as the simulated tester does."""
+
+    def __init__(self, table):
+        super().__init__(table)
+        self.batches = []
+
+    def two_tone_many(self, requests):
+        self.batches.append(len(requests))
+        return super().two_tone_many(requests)
+
+
+def test_neighbours_are_measured_in_one_batch():
+    bench = BatchBench(peaked(17))
+    result = search.trim(bench)
+    check_common(result, bench)
+    assert result.code == 17
+    assert bench.batches and max(bench.batches) >= 4
+
+
+def test_batch_results_follow_the_requests():
+    table = peaked(9, tilt=0.5)
+    bench = BatchBench(table)
+    session = search._Session(bench, 10)
+    points = [(12, HIGH), (3, LOW), (12, LOW)]
+    levels = session.measure_many(points)
+    expected = [FakeBench(table) for _ in points]
+    for (code, pin), got, fresh in zip(points, levels, expected):
+        fresh.write_frame(search.frame_bits(0, code))
+        fresh.release_force()
+        assert got == measure.levels_of(fresh.two_tone(pin))
+    assert session.codes == [12, 3]
+
+
+def test_batch_over_budget_measures_nothing():
+    bench = BatchBench(peaked(9))
+    session = search._Session(bench, 2)
+    with pytest.raises(SearchError):
+        session.measure_many([(1, LOW), (2, LOW), (3, LOW)])
+    assert bench.measured == []
+
+
+def plateau(start=16, stop=27, peak=15):
+    """Valid codes rising to a peak, then a broad run of codes whose IM3 slope is near 2.
+
+    At the ff, 85 C, 1.62 V crossing the design's IM3 at -35 dBm stayed within
+    0.5 dB from code 18 to 25 with slopes of 1.7 to 2.4.
+    """
+    table = []
+    for code in range(CODES):
+        if start <= code <= stop:
+            table.append((4.0 + 0.2 * (code - start), 2.0, 15.0 + 0.1 * code))
+        else:
+            table.append((2.0 - 0.4 * abs(code - peak), 3.0, 15.0 + 0.1 * code))
+    return table
+
+
+@pytest.mark.parametrize("start,stop", [(16, 27), (14, 25), (18, 29), (16, 31), (12, 31)])
+def test_broad_invalid_plateau_still_gives_a_valid_code(start, stop):
+    table = plateau(start, stop, peak=start - 1)
+    bench = FakeBench(table)
+    result = search.trim(bench)
+    check_common(result, bench)
+    best_code, best_iip3, _ = search.best_of_all(bench.curve())
+    assert result.iip3_dbm >= best_iip3 - 1.0

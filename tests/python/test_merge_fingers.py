@@ -1,0 +1,58 @@
+"""Collapsing parallel fingers of an extracted netlist."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[2] / "spice" / "merge_fingers.py"
+spec = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
+merge = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(merge)
+
+NETLIST = """\
+* test cell
+.subckt cell a b g vss
+X0 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=0.6 pd=4.3 as=1.2 ps=8.6 w=4 l=0.15
+X1 b g a vss sky130_fd_pr__nfet_01v8_lvt ad=0.4 pd=4.1 as=0.6 ps=4.3 w=4 l=0.15
+X2 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=0.6 pd=4.3 as=0.6 ps=4.3 w=2 l=0.15
+X3 a g b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3 as=3 pd=20 ps=20
+X4 a g b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1 as=1 pd=1 ps=1 $ l=8 in a comment
+C0 a vss 1f
+.ends cell
+"""
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("XF")]
+
+
+def test_fingers_in_both_orientations_become_one():
+    merged = devices(merge.rewrite(NETLIST, "test"))
+    four = [line for line in merged if "w=4" in line and "m=2" in line]
+    assert len(four) == 1
+    fields = dict(item.split("=") for item in four[0][6:])
+    # X1 is flipped: its as and ps belong to net a
+    assert float(fields["ad"]) == pytest.approx((0.6 + 0.6) / 2)
+    assert float(fields["as"]) == pytest.approx((1.2 + 0.4) / 2)
+    assert float(fields["pd"]) == pytest.approx((4.3 + 4.3) / 2)
+    assert float(fields["ps"]) == pytest.approx((8.6 + 4.1) / 2)
+
+
+def test_other_widths_and_shapes_stay_apart():
+    text = merge.rewrite(NETLIST, "test")
+    assert any("w=2" in line and "m=" not in line for line in text.splitlines() if line.startswith("XF"))
+    assert "X3 a g b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5" in text
+    assert "$ l=8 in a comment" in text
+    assert "C0 a vss 1f" in text
+    assert text.index("C0 a vss 1f") < text.index(".ends cell")
+
+
+def test_unclosed_subcircuit_fails():
+    with pytest.raises(merge.NetlistError):
+        merge.rewrite(NETLIST.replace(".ends cell\n", ""), "test")
+
+
+def test_transistor_outside_subcircuit_fails():
+    with pytest.raises(merge.NetlistError):
+        merge.rewrite("X0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=1 ps=1 w=1 l=0.15\n", "test")

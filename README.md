@@ -17,38 +17,43 @@ thetalin is a 2.44 GHz low-noise amplifier for a Bluetooth Low Energy receiver o
 
 ## Results
 
-Every figure below comes from `signoff run signoff/thetalin.toml` on the schematic netlists with estimated wire loads. No block is drawn yet. Small-signal rows take the worst of all 32 codes, and the iip3 rows are taken at the code that the production search wrote.
+Every figure below comes from `signoff sim signoff/thetalin.toml BENCH --corner CORNER`, one bench at one corner, with lna_core, lna_replica and lna_dac simulated from their extracted layouts (capacitance only) and the test multiplexer on its schematic with estimated wire loads. The specification asks for IIP3 on schematic transistors with estimated wire loads; these iip3 figures are on the extracted blocks instead. Small-signal rows take the worst of all 32 codes, and the iip3 rows are taken at the code that the production search wrote.
 
 | Figure | tt, 27 C | Worst over corners and temperatures | Limit | Bench |
 |---|---:|---:|---|---|
-| Gain, source EMF to rf_out, 2.44 GHz (dB) | 11.61 | 10.69 (ff, 85 C) | at least 10 | ac |
-| Noise figure (dB) | 2.64 | 3.46 (ss, 85 C) | at most 4.5 (3.0 stretch) | ac |
-| S11, 2.40 to 2.48 GHz (dB) | -21.7 | -19.7 (ss, -20 C) | at most -7 | ac |
-| Stability, mu over 0.1 to 20 GHz | 1.23 | 1.21 (ss, 85 C) | at least 1 | stab |
-| Trimmed code | 31 | 31 at every corner | | iip3 |
-| IIP3 at the trimmed code (dBm) | 2.03 | 1.93 (ss) | at least -12, -10 at tt (-5 stretch) | iip3 |
-| IM3 slope (dB/dB) | 2.97 | 2.77 (ff) | 2.5 to 3.5 | iip3 |
-| Power at the trimmed code (mW) | 8.07 | | at most 12, at tt | iip3 |
-| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 1.61 | 1.61 (tt) | at least -12 | iip3held |
-| Test-pin error, 20 times the copy against the core (%) | 0.50 | 2.81 (ss, 85 C) | at most 5 | testpin |
-| Test-pin error, sigma of 20 mismatch samples (%) | 2.53 | | reported | testpin |
-| Whole circuit, code 1 written over the serial port, gain (dB) | 11.74 | 10.84 (ff) | at least 10 | chip |
+| Gain, source EMF to rf_out, 2.44 GHz (dB) | 13.08 | 11.91 (ss, 85 C) | at least 10 | ac |
+| Noise figure (dB) | 3.09 | 4.12 (ss, 85 C) | at most 4.5 (3.0 stretch, missed) | ac |
+| S11, 2.40 to 2.48 GHz (dB) | -13.2 | -12.1 (ss, -20 C) | at most -7 | ac |
+| Stability, mu over 0.1 to 20 GHz | 1.036 | 1.030 (ss, 85 C) | at least 1 | stab |
+| Trimmed code | 15 | 18 (ss), 19 (ff) | 1 to 30 (project row) | iip3 |
+| IIP3 at the trimmed code (dBm) | 5.68 | 2.22 (ff) | at least -12, -10 at tt (-5 stretch) | iip3 |
+| IM3 slope (dB/dB) | 3.21 | 2.69 (ff) to 3.21 | 2.5 to 3.5 | iip3 |
+| Power at the trimmed code (mW) | 5.83 | | at most 12, at tt | iip3 |
+| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.61 | 0.61 (tt, -20 C) | at least -12 | iip3held |
+| Test-pin error, 20 times the copy against the core (%) | 0.49 | 2.06 (ss, 85 C) | at most 5 | testpin |
+| Test-pin error, sigma of 20 mismatch samples (%) | 2.78 | 2.98 (ss) | reported | testpin |
+| Core current at code 0 (mA) | 2.01 | 1.93 to 2.12 | 1.8 to 2.2 (project row) | testpin |
+| Core current at code 31 (mA) | 3.97 | 3.83 to 4.15 | 3.6 to 4.4 (project row) | testpin |
+| Smallest step between codes, 20 mismatch samples (uA) | 58.4 | 56.3 (ss) | at least 1 (project row) | testpin |
+| Whole circuit, code 1 written over the serial port, gain (dB) | 13.19 | 12.84 (ff) | at least 10 | chip |
 
-The core current runs from 2.10 mA at code 0 through 3.10 mA at code 15 to 4.15 mA at code 31 (testpin, tt, 27 C). The replica stack top at code 31 is 1.13 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top, testpin, ss_cold, schematic). The figures still open, the blocks not drawn and the parts not built are listed in `signoff/pending`, which CI prints.
+The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 15, +5.5 dBm, 10.2 dB above code 0 and 4.5 dB above code 31. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (sigma of 20 samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.02 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 14.7 dB at tt (ac, code 15), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
 
 ## Blocks
 
-| Block | File | Contents |
-|---|---|---|
-| `lna_core` | `spice/lna_core.spice` | M1, nfet_01v8_lvt 480/0.15 um in 120 fingers, under a native nfet_03v3_nvt cascode of 480/0.8 um |
-| `lna_replica` | `spice/lna_replica.spice` | M1r and M2r at a twentieth of the core in fingers, the test copy M1c and M2c, and 26 ohm source resistors |
-| `lna_dac` | `spice/lna_dac.spice`, typed out by `spice/lna_dac.py` | 20 uA reference, 1:5 mirror, PMOS diode of 31 units, base of 31 units and gate-switched bits of 1 to 16 units |
-| `lna_testmux` | `spice/lna_testmux.spice` | Two transmission gates, vb through 14.9 kohm of res_high_po |
-| `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (6.0 nH), Ls (0.8 nH) and Ld (6.3 nH) |
-| `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout, RB and the bypass capacitors (kit devices) |
-| `thetalin_serial` | `rtl/thetalin_serial.sv` | Three-wire register, 8-bit frame |
+| Block | File | Contents | Drawn |
+|---|---|---|---|
+| `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | M1, nfet_01v8_lvt 400/0.15 um in 100 fingers, under a native nfet_03v3_nvt cascode of 20 devices of 80/0.65 um | 85.2 by 54.6 um |
+| `lna_replica` | `spice/lna_replica.spice`, `layout/lna_replica.tcl` | M1r and M2r at a twentieth of the core in fingers, the test copy M1c and M2c, and 26 ohm source resistors, as one common-centroid group | 37.9 by 25.2 um |
+| `lna_dac` | `spice/lna_dac.spice`, typed out by `spice/lna_dac.py`; `layout/lna_dac.tcl` | 20 uA reference, 1:5 mirror, PMOS diode of 33 units, base of 31 units and gate-switched bits of 1 to 16 units, the PMOS units in a common-centroid array with a ring of dummies | 144.6 by 232.7 um |
+| `lna_testmux` | `spice/lna_testmux.spice` | Two transmission gates, vb through 14.9 kohm of res_high_po | no |
+| `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (7.27 nH), Ls (0.8 nH) and Ld (5.6 nH) | no |
+| `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout, RB, the 10 pF cascode gate bypass and the replica gate bypass (kit devices) | no |
+| `thetalin_serial` | `rtl/thetalin_serial.sv` | Three-wire register, 8-bit frame | no |
 
-Estimated wire loads live in `spice/wires/`, one file per block, and are instantiated at the top level until the block is drawn.
+The drawn blocks are Magic scripts built from the kit's device generators (`make layout` writes their GDS into build/layout). Each has a configuration of its own in `signoff/` (`lna_core.toml`, `lna_replica.toml`, `lna_dac.toml`) with DRC, LVS and one row on the block alone, and `signoff/thetalin.toml` simulates their extracted netlists. The test multiplexer keeps its estimated wire loads in `spice/wires/`. The wiring between the drawn blocks, the inductors and the pads is not drawn and is in no netlist.
+
+For the transient runs the Python benches (iip3, iip3held and chip) collapse each extracted block's parallel fingers into one instance with m (`spice/merge_fingers.py`), which gives the same circuit without mismatch and a fifth of the run time (68 s against 349 s of CPU for one two-tone run at tt). The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart.
 
 ## Ports
 
@@ -71,7 +76,7 @@ Data shifts in MSB first on each rising sclk edge while sle is low, and the risi
 |---|---|---|
 | 7 | reserved | Must be 0 |
 | 6:5 | sel | 0 off, 1 vb on atest, 2 copy current on atest, 3 off |
-| 4:0 | trim | DAC code, core current 2.1 + 0.066 mA per code at tt |
+| 4:0 | trim | DAC code, core current 2.01 + 0.063 mA per code at tt |
 
 ven is te and sel 1, ien is te and sel 2. The tester writes sel 0 and releases its force before every change of test mode.
 
@@ -81,15 +86,23 @@ ven is te and sel 1, ien is te and sel 2. The tester writes sel 0 and releases i
 
 ## Setup
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends SIGNOFF OPEN.
+The project needs ngspice 45, Icarus Verilog, Magic, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 ```
-make        # register images, then the production trim and IIP3 at typical, printed as a table
-make test   # pytest, the Icarus register test, then signoff run on every configuration in signoff/
+make        # register images, layouts, extracted netlists, then the production trim and IIP3 at typical
+make test   # the same builds, pytest, the Icarus register test, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what is missing, builds a Python environment from `requirements.txt` and runs `make test`. One bench at one corner runs with `signoff sim signoff/thetalin.toml BENCH --corner tt`.
+`.ci/run` installs what is missing, builds a Python environment from `requirements.txt` and runs `make test`. One bench at one corner runs with `signoff sim signoff/thetalin.toml BENCH --corner tt` once `make rtl layout extracted` has built the register images (the chip bench needs them), the GDS and the extracted netlists. Two runs of one bench at once need their own `--out` folders.
+
+Longer records are make targets outside CI, and their reports are committed in `doc/maps/`:
+
+```
+make map-design_extracted   # IIP3 against core current, reference current scaled, drawn blocks extracted
+make maps                   # the same for the design and each candidate in spice/candidates, schematic
+make code-sweep             # two-tone IIP3 at all 32 codes, tt
+```
 
 ## Documents
 
-`doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/crossings.rst` gives the one-off runs at the corners where the specification's ranges cross. `doc/notes/` holds a short note for each design failure met, with its cause and fix.
+`doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/crossings.rst` gives the one-off runs at the corners where the specification's ranges cross (configuration `crossings/thetalin_crossings.toml`, outside CI). `doc/maps/` holds the current maps and the code sweep. `doc/notes/` holds a short note for each design failure met, with its cause and fix, and `doc/images/` the pictures of the drawn blocks (`doc/plots/layout_png.py`).
