@@ -73,8 +73,13 @@ replica and DAC, simulated from their extracted netlists.
      - moderate
      - Gain at the trimmed code at most 14 dB.
      - Crossing run at ff, 85 C, high resistance and capacitance (see the
-       crossing runs). The trimmed code gives 14.7 dB at tt (ac bench, code 15, extracted core), so the
-       ceiling itself is missed and listed as pending.
+       crossing runs): code 9, at least 14.14 dB at every code, about
+       0.24 V peak, IM3 slope 3.29, 8.50 dBm, so that run shows no IIP3
+       cost. The trimmed code gives
+       14.7 dB at tt (ac bench, code 15, extracted core), so the ceiling
+       itself is missed and listed as pending; taking the 2.5 dB that the
+       swing is over its budget off the worst gain at ss, 85 C (11.91 dB)
+       would break the 10 dB row.
    * - R8
      - ngspice gives the source resistor the circuit temperature.
      - moderate
