@@ -8,7 +8,7 @@ CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/thetalin_serial.sv
 BUILD := build/rtl
 
-.PHONY: all rtl layout extracted images trim maps code-sweep test pytest logic-bench signoff clean
+.PHONY: all rtl layout extracted model images trim maps code-sweep test pytest logic-bench flow-bench signoff clean
 
 all: rtl layout trim
 
@@ -50,6 +50,13 @@ build/extracted/lna_core_merged.spice: build/layout/lna_core.gds spice/lna_core.
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 	$(PYTHON) spice/merge_fingers.py build/extracted/lna_core.spice $@
 
+# Verilog-A model of the core's devices, for the model and trim benches
+model: build/model/volterra_fet.osdi
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
+
 # register images for Icarus, the tester and d_cosim
 rtl: $(BUILD)/tb_thetalin_serial.vvp $(BUILD)/thetalin_serial_cosim.inc
 
@@ -88,19 +95,85 @@ code-sweep: extracted
 	mkdir -p doc/maps
 	$(PYTHON) -m thetalin.code_sweep --extracted --output doc/maps/code_sweep_tt.rst
 
+# Datasheet curves at tt on the drawn blocks and their plots, outside CI.
+# The ac deck gets the kit's tt models and the cells of the sign-off ac
+# bench, and the two-tone runs pick build/extracted up by themselves. Each
+# step runs at most two points side by side, and the steps run in turn.
+DATASHEET := build/datasheet
+DATASHEET_EXTRACTED := build/extracted/lna_core.spice build/extracted/lna_core_merged.spice \
+	build/extracted/lna_replica.spice build/extracted/lna_dac.spice
+DATASHEET_CELLS := build/extracted/lna_core.spice build/extracted/lna_replica.spice \
+	build/extracted/lna_dac.spice spice/lna_testmux.spice spice/ind_q10.spice
+DATASHEET_LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+DATASHEET_NEEDS = @for file in $(DATASHEET_EXTRACTED); do \
+	test -s $$file || { echo "$$file is missing, run make extracted"; exit 1; }; done
+
+.PHONY: datasheet datasheet-ac datasheet-trim datasheet-power datasheet-held datasheet-plots
+
+datasheet: extracted model
+	$(MAKE) --no-print-directory datasheet-ac
+	$(MAKE) --no-print-directory datasheet-trim
+	$(MAKE) --no-print-directory datasheet-power
+	$(MAKE) --no-print-directory datasheet-held
+	$(MAKE) --no-print-directory datasheet-plots
+
+datasheet-ac:
+	$(DATASHEET_NEEDS)
+	mkdir -p $(DATASHEET)/ac
+	$(PYTHON) -c "from thetalin import twotone; twotone.write_spiceinit('$(DATASHEET)/ac')"
+	{ head -n 1 benches/datasheet_ac.sp; \
+	  echo ".lib $(DATASHEET_LIBRARY) tt"; \
+	  echo ".temp 27"; \
+	  echo ".param vdd=1.8"; \
+	  for cell in $(DATASHEET_CELLS); do echo ".include $(CURDIR)/$$cell"; done; \
+	  tail -n +2 benches/datasheet_ac.sp; } > $(DATASHEET)/ac/run.sp
+	cd $(DATASHEET)/ac && ROOT=$(CURDIR) ngspice -b run.sp > ngspice.log 2>&1 \
+		|| { tail -20 ngspice.log; exit 1; }
+	! grep -E "Error|aborted" $(DATASHEET)/ac/ngspice.log
+	{ echo "run datasheet_ac, plain ngspice at tt, 1.8 V, 27 C, extracted lna_core, lna_replica, lna_dac, schematic of the rest"; \
+	  grep "^code " $(DATASHEET)/ac/ngspice.log; } > $(DATASHEET)/ac_tt.log
+	grep " freq 2.44 GHz" $(DATASHEET)/ac_tt.log
+
+# $(call datasheet_run,module and arguments,log name): one Python bench into its log
+define datasheet_run
+	$(DATASHEET_NEEDS)
+	mkdir -p $(DATASHEET)
+	$(PYTHON) -m thetalin.$(1) > $(DATASHEET)/$(2).part
+	mv $(DATASHEET)/$(2).part $(DATASHEET)/$(2)
+endef
+
+datasheet-power:
+	$(call datasheet_run,power_sweep --folder $(DATASHEET)/power,power_tt.log)
+	cat $(DATASHEET)/power_tt.log
+
+datasheet-held:
+	$(call datasheet_run,held_sweep --folder $(DATASHEET)/held,held_tt.log)
+	cat $(DATASHEET)/held_tt.log
+
+datasheet-trim:
+	$(call datasheet_run,model_bench trim --folder $(DATASHEET),trim_model_tt.log)
+	grep -E "^(best of|search|loss_db)" $(DATASHEET)/trim_model_tt.log
+
+datasheet-plots:
+	$(PYTHON) doc/plots/datasheet_plots.py --logs $(DATASHEET) --images doc/images
+
 logic-bench: $(BUILD)/tb_thetalin_serial.vvp
 	vvp -n $<
+
+# register through the stock OpenROAD flow, results in build/flow
+flow-bench:
+	$(PYTHON) flow/flow_bench.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests/python
 
-signoff: rtl layout extracted
+signoff: rtl layout extracted model
 	@for config in $(CHECKED); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: rtl layout extracted pytest logic-bench signoff
+test: rtl layout extracted model pytest logic-bench signoff
 
 clean:
 	rm -rf build

@@ -50,8 +50,11 @@ replica and DAC, simulated from their extracted netlists.
      - A third-order model has an infinite IIP3 at its null.
      - serious
      - Fifth-order fit in vgs with vds cross terms.
-     - model_iip3 row. The model is not built yet and stands in the pending
-       list.
+     - model_iip3 row (model bench), met at every corner on the drawn
+       blocks: worst of codes 0, 15 and 31 is 1.12 dB at tt, 1.22 dB at
+       ss_cold and 0.78 dB at ff_hot. The expansion also carries the body
+       terms and the capacitances' slopes with vgs (see the note on the
+       model fit).
    * - R5
      - The noise budget left out the mixer load and the cascode node.
      - serious
@@ -177,5 +180,8 @@ replica and DAC, simulated from their extracted netlists.
      - Two IIP3 maxima inside the range can trap a bracketing search.
      - moderate
      - The design's extracted map has one maximum between 1.1 and 9.7 mA.
-     - The 32-code sweep at tt, and the trim row once the model is built.
+     - The 32-code sweep at tt, and the trim row (trim bench, the search on
+       the model against the best of all 32 codes), met at every corner:
+       0 dB at tt, 0.03 dB at ss_cold and 0.45 dB at ff_hot. The model's
+       curve at tt has one maximum, at code 18.
 

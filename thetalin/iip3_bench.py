@@ -74,7 +74,12 @@ class SimulatedTester(search.Instrument):
         def run(job):
             code, sel, pin_dbm, temperature = job
             folder = self.folder / twotone.run_name(code, pin_dbm, temperature)
-            return twotone.run_two_tone(code, pin_dbm, folder=folder, sel=sel, temperature=temperature)
+            result = twotone.run_two_tone(code, pin_dbm, folder=folder, sel=sel, temperature=temperature)
+            levels = levels_of(result.waveform)
+            where = "" if temperature is None else f" at {temperature:g} C"
+            print(f"code {code:2d} at {pin_dbm:g} dBm{where}: fund {max(levels.fund_dbm):.2f} dBm, "
+                  f"IM3 {levels.im3_dbm[0]:.2f} / {levels.im3_dbm[1]:.2f} dBm", flush=True)
+            return result
 
         # A point measured before (the trimmed code's, for the power) is not run again
         fresh = [job for job in dict.fromkeys(jobs) if job not in self.runs]
@@ -130,9 +135,6 @@ def main(argv=None):
         return report_held(tester, result)
     power = supply_power_mw(tester, result.code, PINS_DBM[0])
 
-    for entry in result.log:
-        print(f"measured code {entry.code:2d} at {entry.pin_dbm:g} dBm: "
-              f"fund {max(entry.fund_dbm):.2f} dBm, IM3 {entry.im3_dbm[0]:.2f} / {entry.im3_dbm[1]:.2f} dBm")
     if args.table:
         print()
         print("| code | IIP3 (dBm) | IM3 slope | valid |")
@@ -140,6 +142,7 @@ def main(argv=None):
         for code, point in sorted(result.intercepts.items()):
             print(f"| {code} | {point.iip3_dbm:.2f} | {point.slope:.2f} | {'yes' if point.valid else 'no'} |")
         print()
+    print(f"codes measured in turn: {', '.join(str(code) for code in result.codes)}")
     print(f"codes_measured = {len(result.codes)}")
     print(f"trim_code = {result.code}")
     print(f"iip3_dbm = {result.iip3_dbm:.3f}")

@@ -7,7 +7,6 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from thetalin import measure, search
 
@@ -235,16 +234,22 @@ def run_two_tone(code, pin_dbm, folder=None, sel=search.SEL_OFF, ngspice="ngspic
     header, netlist, vdd = signoff_setup()
     if netlist is not None:
         netlist = collapsed_netlist(netlist, folder.parent)
-    deck = folder / DECK_NAME
+    # A plain run takes the drawn blocks from their extracted netlists.
+    cells = extracted_cells(CELL_FILES) if netlist is None else None
+    deck = two_tone_deck(code, pin_dbm, vdd, header, netlist, sel, temperature=temperature, cell_files=cells)
+    return execute(folder, deck, ngspice=ngspice)
+
+
+def execute(folder, deck, spiceinit=SPICEINIT, ngspice="ngspice"):
+    """Run a two-tone deck in its folder and read rf_out and the supply current."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     output = folder / OUTPUT_NAME
     log = folder / LOG_NAME
     if output.exists():
         output.unlink()
-    # A plain run takes the drawn blocks from their extracted netlists.
-    cells = extracted_cells(CELL_FILES) if netlist is None else None
-    deck.write_text(two_tone_deck(code, pin_dbm, vdd, header, netlist, sel, temperature=temperature,
-                                  cell_files=cells))
-    write_spiceinit(folder)
+    (folder / DECK_NAME).write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit)
 
     with log.open("w") as stream:
         status = subprocess.run([ngspice, "-b", DECK_NAME], cwd=folder, stdout=stream,

@@ -1,0 +1,156 @@
+"""Stock OpenROAD flow on the serial register, then its routing and slack figures."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+WORK = ROOT / "build" / "flow" / "orfs"
+DESIGN = "sky130hd/thetalin_serial/base"
+
+NUMBER = r"-?\d+(?:\.\d+)?"
+
+
+def fail(message):
+    print(f"flow_bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    env = dict(os.environ)
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(name, None)
+
+    # Yosys keeps a Liberty cache and a history, and the flow's image export
+    # starts Qt, so their scratch and state folders are moved into the run.
+    scratch = WORK / "scratch"
+    folders = {
+        "TMPDIR": scratch / "tmp",
+        "HOME": scratch / "home",
+        "XDG_RUNTIME_DIR": scratch / "runtime",
+        "XDG_CACHE_HOME": scratch / "cache",
+        "XDG_CONFIG_HOME": scratch / "config",
+        "XDG_DATA_HOME": scratch / "data",
+        "XDG_STATE_HOME": scratch / "state",
+    }
+    for name, folder in folders.items():
+        folder.mkdir(parents=True, exist_ok=True, mode=0o700)
+        env[name] = str(folder)
+    return env
+
+
+def flow_make(flow_home, targets, log_path):
+    # Make runs from the work folder, because the final stage writes a scratch
+    # file into the current folder and the flow's own folder must stay untouched.
+    command = [
+        "make", "-f", str(flow_home / "Makefile"),
+        f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+        f"WORK_HOME={WORK}",
+        f"FLOW_HOME={flow_home}",
+        *targets,
+    ]
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, cwd=WORK, env=environment(),
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"make {' '.join(targets)} exited with {result.returncode}, see {log_path}")
+    return log_path.read_text()
+
+
+def flow_setting(flow_home, name):
+    text = flow_make(flow_home, [f"print-{name}"], WORK / f"print_{name}.log")
+    found = re.findall(rf"^{name}: (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        fail(f"the flow gives no single value of {name}")
+    return found[0]
+
+
+def route_violations():
+    metrics_path = WORK / "logs" / DESIGN / "5_2_route.json"
+    report_path = WORK / "reports" / DESIGN / "5_route_drc.rpt"
+    if not metrics_path.is_file():
+        fail(f"missing {metrics_path}")
+    if not report_path.is_file():
+        fail(f"missing {report_path}")
+
+    try:
+        metrics = json.loads(metrics_path.read_text())
+    except json.JSONDecodeError as error:
+        fail(f"{metrics_path} does not parse: {error}")
+    count = metrics.get("detailedroute__route__drc_errors")
+    if not isinstance(count, int) or isinstance(count, bool):
+        fail(f"{metrics_path} has no integer detailedroute__route__drc_errors")
+
+    # The report and the metric must agree, or one of them is stale.
+    listed = len(re.findall(r"^\s*violation type:", report_path.read_text(), re.MULTILINE))
+    if listed != count:
+        fail(f"{report_path} lists {listed} violations, the metrics {count}")
+    return count
+
+
+def corner_slacks(corner, liberty, threads):
+    results = WORK / "results" / DESIGN
+    env = environment()
+    env.update({
+        "SLACK_LIBERTY": str(liberty),
+        "SLACK_ODB": str(results / "6_final.odb"),
+        "SLACK_SPEF": str(results / "6_final.spef"),
+        "SLACK_SDC": str(FLOW / "constraint.sdc"),
+    })
+    log_path = WORK / f"slack_{corner}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(
+            ["openroad", "-no_init", "-no_splash", "-threads", threads,
+             "-exit", str(FLOW / "slack.tcl")],
+            env=env, stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text()
+    if result.returncode != 0:
+        fail(f"OpenROAD exited with {result.returncode} at the {corner} corner, see {log_path}")
+    if re.search(r"^\[ERROR", text, re.MULTILINE):
+        fail(f"OpenROAD reported an error at the {corner} corner, see {log_path}")
+
+    slacks = {}
+    for kind in ("setup", "hold"):
+        found = re.findall(rf"^corner_{kind}_slack ({NUMBER})$", text, re.MULTILINE)
+        if len(found) != 1:
+            fail(f"no single {kind} slack in {log_path}")
+        value = float(found[0])
+        # OpenSTA gives a huge slack when no path is timed at all.
+        if abs(value) > 1e3:
+            fail(f"{kind} slack {value} at the {corner} corner means no timed path")
+        slacks[kind] = value
+    return slacks
+
+
+def main():
+    if "FLOW_HOME" not in os.environ or "PDK_ROOT" not in os.environ:
+        fail("FLOW_HOME and PDK_ROOT must be set")
+    flow_home = Path(os.environ["FLOW_HOME"])
+
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    WORK.mkdir(parents=True)
+
+    corners = {corner: Path(flow_setting(flow_home, f"{corner.upper()}_LIB_FILES"))
+               for corner in ("slow", "fast")}
+    for liberty in corners.values():
+        if not liberty.is_file():
+            fail(f"missing {liberty}")
+    threads = flow_setting(flow_home, "NUM_CORES")
+
+    flow_make(flow_home, ["finish"], WORK / "flow.log")
+    violations = route_violations()
+    slacks = [corner_slacks(corner, liberty, threads) for corner, liberty in corners.items()]
+
+    print(f"route_violations = {violations}")
+    print(f"setup_slack_ns = {min(item['setup'] for item in slacks):.4f}")
+    print(f"hold_slack_ns = {min(item['hold'] for item in slacks):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -36,6 +36,12 @@ Every figure below comes from `signoff sim signoff/thetalin.toml BENCH --corner 
 | Core current at code 31 (mA) | 3.97 | 3.83 to 4.15 | 3.6 to 4.4 (project row) | testpin |
 | Smallest step between codes, 20 mismatch samples (uA) | 58.4 | 56.3 (ss) | at least 1 (project row) | testpin |
 | Whole circuit, code 1 written over the serial port, gain (dB) | 13.19 | 12.84 (ff) | at least 10 | chip |
+| Model IIP3 against the transistors, worst of codes 0, 15 and 31 (dB) | 1.12 | 1.22 (ss) | at most 1.5 | model |
+| Search on the model, IIP3 below the best of all 32 codes (dB) | 0 | 0.45 (ff) | at most 1 | trim |
+| Register after the stock flow: routing violations | 0 | | 0 | flow |
+| Register after the stock flow: worst setup / hold slack, slow and fast, 5% derate (ns) | 7.13 / 0.159 | | at least 0 | flow |
+
+The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). The model runs about 18 times faster than the transistors, mostly because the DAC becomes its output current and admittance. At tt the model puts its best code at 18 (+8.1 dBm, trim bench), where the transistors have theirs at 14 to 15 (+5.8 dBm), so the model's peak lies about three codes high and 2 dB high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner.
 
 The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 15, +5.5 dBm, 10.2 dB above code 0 and 4.5 dB above code 31. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (sigma of 20 samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.02 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 14.7 dB at tt (ac, code 15), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
 
@@ -49,7 +55,8 @@ The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_s
 | `lna_testmux` | `spice/lna_testmux.spice` | Two transmission gates, vb through 14.9 kohm of res_high_po | no |
 | `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (7.27 nH), Ls (0.8 nH) and Ld (5.6 nH) | no |
 | `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout, RB, the 10 pF cascode gate bypass and the replica gate bypass (kit devices) | no |
-| `thetalin_serial` | `rtl/thetalin_serial.sv` | Three-wire register, 8-bit frame | no |
+| `thetalin_serial` | `rtl/thetalin_serial.sv`, `flow/` | Three-wire register, 8-bit frame, taken through the stock OpenROAD flow on sky130hd (21 flops, 60 by 60 um) | by the flow |
+| core model | `model/volterra_fet.va`, `thetalin/core_model.py` | One device's drain current as its expansion in vgs, vds and vbs about the bias point, with its capacitances and drain noise; M1 and the cascode are one instance each | no |
 
 The drawn blocks are Magic scripts built from the kit's device generators (`make layout` writes their GDS into build/layout). Each has a configuration of its own in `signoff/` (`lna_core.toml`, `lna_replica.toml`, `lna_dac.toml`) with DRC, LVS and one row on the block alone, and `signoff/thetalin.toml` simulates their extracted netlists. The test multiplexer keeps its estimated wire loads in `spice/wires/`. The wiring between the drawn blocks, the inductors and the pads is not drawn and is in no netlist.
 
@@ -84,9 +91,13 @@ ven is te and sel 1, ien is te and sel 2. The tester writes sel 0 and releases i
 
 `thetalin/search.py` brackets the IIP3 peak at -35 dBm per tone in at most six codes, then measures -35 and -30 dBm at the best code and its neighbours and writes the highest IIP3 whose IM3 slope lies within 2.5 to 3.5. It measures at most ten codes. `thetalin/measure.py` takes the tones and IM3 products from a coherent 100 ns window and extrapolates the 1:1 and 3:1 lines to their intercept, reporting the worse sideband. On the simulated tester (`thetalin/iip3_bench.py`) each frame passes through the register RTL in Icarus and sets the DAC inputs of the ngspice two-tone run.
 
+## Core model
+
+`model/volterra_fet.va` writes a device's drain current as equation 1 of the intermodulation linearity reference (section 3), the expansion in vgs and vds with its cross terms, carried to the fifth power of vgs and extended by the body terms, because neither device of the core has its source on its bulk. The model and trim benches build it per code and corner. They take each code's bias from the transistor op of DAC and replica, sweep the core alone about that point over twice the peak gate swing of two -30 dBm tones, and fit both devices by least squares. The capacitances and transcapacitances come from .ac runs of the core at 2.44 GHz, their slopes with vgs from .ac runs at neighbouring gate and cascode-gate bias, and the drain noise from a .noise run. In the top level the core becomes the two model devices and the DAC its output current and admittance at that code, while the replica, multiplexer and passives stay as they are. `doc/notes/model-fit.rst` records how the model came to this form.
+
 ## Setup
 
-The project needs ngspice 45, Icarus Verilog, Magic, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends SIGNOFF OPEN.
+The project needs ngspice 45, OpenVAF, Icarus Verilog, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib for the datasheet plots), the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 ```
 make        # register images, layouts, extracted netlists, then the production trim and IIP3 at typical
@@ -101,8 +112,10 @@ Longer records are make targets outside CI, and their reports are committed in `
 make map-design_extracted   # IIP3 against core current, reference current scaled, drawn blocks extracted
 make maps                   # the same for the design and each candidate in spice/candidates, schematic
 make code-sweep             # two-tone IIP3 at all 32 codes, tt
+make datasheet              # curves at tt and the model's 32-code sweep, then the datasheet plots
+make flow-bench             # the register through the stock OpenROAD flow, as the flow bench runs it
 ```
 
 ## Documents
 
-`doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/crossings.rst` gives the one-off runs at the corners where the specification's ranges cross (configuration `crossings/thetalin_crossings.toml`, outside CI). `doc/maps/` holds the current maps and the code sweep. `doc/notes/` holds a short note for each design failure met, with its cause and fix, and `doc/images/` the pictures of the drawn blocks (`doc/plots/layout_png.py`).
+`doc/datasheet.rst` is the datasheet, with the plots of `doc/plots/datasheet_plots.py`. `doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/crossings.rst` gives the one-off runs at the corners where the specification's ranges cross (configuration `crossings/thetalin_crossings.toml`, outside CI). `doc/maps/` holds the current maps and the code sweep. `doc/notes/` holds a short note for each design failure met, with its cause and fix, and `doc/images/` the pictures of the drawn blocks (`doc/plots/layout_png.py`).
