@@ -8,7 +8,7 @@ CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/thetalin_serial.sv
 BUILD := build/rtl
 
-.PHONY: all rtl layout extracted model images trim maps code-sweep test pytest logic-bench flow-bench signoff clean
+.PHONY: all rtl layout extracted model images trim maps code-sweep test pytest logic-bench logic-report flow-bench signoff clean
 
 all: rtl layout trim
 
@@ -159,6 +159,15 @@ datasheet-plots:
 
 logic-bench: $(BUILD)/tb_thetalin_serial.vvp
 	vvp -n $<
+
+# The same run for the sign-off bench, which reads its figures. The bench
+# stops with an error when a check fails, after it has printed them, so
+# only a run that never printed its failures counts as a crash here.
+logic-report: $(BUILD)/tb_thetalin_serial.vvp
+	vvp -n $< > $(BUILD)/logic.log 2>&1 || true
+	cat $(BUILD)/logic.log
+	grep -q "^failures = [0-9][0-9]*$$" $(BUILD)/logic.log
+	grep -q "^unknown_outputs = [0-9][0-9]*$$" $(BUILD)/logic.log
 
 # register through the stock OpenROAD flow, results in build/flow
 flow-bench:

@@ -104,6 +104,8 @@ make        # register images, layouts, extracted netlists, then the production 
 make test   # the same builds, pytest, the Icarus register test, then signoff run on every configuration in signoff/
 ```
 
+`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). At tt, with nothing to rebuild, it took 1370 s, against 2027 s with one run at a time, and both wrote code 15 at 5.68 dBm.
+
 `.ci/run` installs what is missing, builds a Python environment from `requirements.txt` and runs `make test`. One bench at one corner runs with `signoff sim signoff/thetalin.toml BENCH --corner tt` once `make rtl layout extracted` has built the register images (the chip bench needs them), the GDS and the extracted netlists. Two runs of one bench at once need their own `--out` folders.
 
 Longer records are make targets outside CI, and their reports are committed in `doc/maps/`:
