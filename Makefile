@@ -161,11 +161,13 @@ logic-bench: $(BUILD)/tb_thetalin_serial.vvp
 	vvp -n $<
 
 # The same run for the sign-off bench, which reads its figures. The bench
-# stops with an error when a check fails, after it has printed them, so
-# only a run that never printed its failures counts as a crash here.
+# stops with a fatal error when a check fails, after it has printed them,
+# and sign-off takes that line for a crash. So only the figures and the
+# count are passed on (the whole log stays in build/rtl/logic.log), and a
+# run that never printed its failures fails here.
 logic-report: $(BUILD)/tb_thetalin_serial.vvp
 	vvp -n $< > $(BUILD)/logic.log 2>&1 || true
-	cat $(BUILD)/logic.log
+	grep -E "^(failures|unknown_outputs) = [0-9]+$$|^[0-9]+ passed, [0-9]+ failed$$" $(BUILD)/logic.log
 	grep -q "^failures = [0-9][0-9]*$$" $(BUILD)/logic.log
 	grep -q "^unknown_outputs = [0-9][0-9]*$$" $(BUILD)/logic.log
 

@@ -260,9 +260,10 @@ passives stay as they are. One two-tone run then takes about 4 s against
 Gain, S11 and NF are at 2.44 GHz at the corner's own temperature, from the
 model bench (extracted blocks for the transistors). The model is within
 1.5 dB at the three codes, but its peak is not where the transistors' is.
-At tt its best code is 18 at +8.1 dBm (trim bench), against 14 at +5.8 dBm
-on transistors (`make code-sweep`), so a code trimmed on the model would be
-about three codes high on silicon. The model serves the trim row, which
+At tt its best code is 18 at +8.1 dBm (trim bench), while the transistors'
+code sweep peaks at code 14 (+5.77 dBm, with an IM3 slope outside the valid
+range) and has its best valid code at 15 (+5.54 dBm) (`make code-sweep`), so
+a code trimmed on the model would be about three codes high on silicon. The model serves the trim row, which
 judges the search against the model's own best code, and the datasheet's
 code sweep. It does not replace the transistor search of the iip3 bench.
 
@@ -297,8 +298,9 @@ rose to 4.7 mA at code 31 (testpin bench, tt, extracted).
 Performance
 -----------
 
-The figures below come from `signoff sim signoff/thetalin.toml BENCH
---corner CORNER`, with lna_core, lna_replica and lna_dac simulated from
+The figures below come from the sign-off run of signoff/thetalin.toml in
+CI and from `signoff sim signoff/thetalin.toml BENCH --corner CORNER` of the
+same benches, with lna_core, lna_replica and lna_dac simulated from
 their extracted layouts (capacitance only) and the test multiplexer on its
 schematic with estimated wire loads. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff,
@@ -321,7 +323,7 @@ yet.
    * - Gain, source EMF to rf_out, 2.44 GHz, worst code (dB)
      - 13.08
      - 11.91 (ss, 85 C)
-     - not recorded
+     - 13.68
      - at least 10
      - ac bench, every corner
    * - Gain at the trimmed code 15 (dB)
@@ -332,20 +334,20 @@ yet.
      - ac bench, tt
    * - Noise figure, 2.44 GHz, worst code (dB)
      - 3.09
-     - not recorded
+     - 2.37
      - 4.12 (ss, 85 C)
      - at most 4.5 (3.0 stretch, missed)
      - ac bench, every corner
    * - S11, 2.40 to 2.48 GHz, worst code (dB)
      - -13.2
-     - not recorded
+     - -14.5
      - -12.1 (ss, -20 C)
      - at most -7
      - ac bench, every corner
    * - Stability, mu over 0.1 to 20 GHz
      - 1.036
      - 1.030 (ss, 85 C)
-     - not recorded
+     - 1.045
      - at least 1
      - stab bench, every corner
    * - Trimmed code
@@ -375,18 +377,18 @@ yet.
    * - IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm)
      - 0.61 (worse end)
      - 0.61 (tt, -20 C)
-     - not recorded
+     - 1.88
      - at least -12
      - iip3held bench, every corner
    * - IM3 slope of the held code at the worse end (dB/dB)
      - 2.85 (-20 C)
-     - not recorded
-     - not recorded
+     - 2.84 (ff_hot)
+     - 2.85
      - 2.5 to 3.5
-     - iip3held bench, tt
+     - iip3held bench, every corner
    * - Test-pin error, 20 times the copy against the core (%)
      - 0.49
-     - not recorded
+     - 0.17
      - 2.06 (ss, 85 C)
      - at most 5
      - testpin bench, every corner
@@ -411,19 +413,19 @@ yet.
    * - Smallest step between codes, 20 mismatch samples (uA)
      - 58.4
      - 56.3 (ss)
-     - not recorded
+     - 68.0
      - at least 1
      - testpin bench, every corner
    * - Replica stack top at code 31 (V)
      - not recorded
-     - not recorded
+     - 0.73
      - 1.02 (ss, -20 C, 1.62 V)
      - at most 1.25
      - testpin bench, every corner
    * - Whole circuit, code 1 over the serial port, gain (dB)
      - 13.19
      - 12.84 (ff_hot)
-     - not recorded
+     - 13.43 (ss_cold)
      - at least 10
      - chip bench, every corner
    * - Model IIP3 against transistors, worst of codes 0, 15 and 31 (dB)

@@ -41,7 +41,7 @@ Every figure below comes from `signoff sim signoff/thetalin.toml BENCH --corner 
 | Register after the stock flow: routing violations | 0 | | 0 | flow |
 | Register after the stock flow: worst setup / hold slack, slow and fast, 5% derate (ns) | 7.13 / 0.159 | | at least 0 | flow |
 
-The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). The model runs about 18 times faster than the transistors, mostly because the DAC becomes its output current and admittance. At tt the model puts its best code at 18 (+8.1 dBm, trim bench), where the transistors have theirs at 14 to 15 (+5.8 dBm), so the model's peak lies about three codes high and 2 dB high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner.
+The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). The model runs about 18 times faster than the transistors, mostly because the DAC becomes its output current and admittance. At tt the model puts its best code at 18 (+8.1 dBm, trim bench), while the transistors' code sweep peaks at code 14 (+5.77 dBm, with an IM3 slope outside the valid range) and has its best valid code at 15 (+5.54 dBm), so the model's peak lies about three codes and 2 dB high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner.
 
 The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 15, +5.5 dBm, 10.2 dB above code 0 and 4.5 dB above code 31. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (sigma of 20 samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.02 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 14.7 dB at tt (ac, code 15), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
 
