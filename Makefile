@@ -40,15 +40,19 @@ images: $(LAYOUTS)
 		klayout -zz -r doc/plots/layout_png.py -rd gds=$$gds -rd png=doc/images/$$(basename $$gds .gds).png || exit 1; \
 	done
 
-# Extracted netlists for plain runs, the core's with its fingers merged
-extracted: build/extracted/lna_core_merged.spice build/extracted/lna_replica.spice build/extracted/lna_dac.spice
+# Extracted netlists, and for plain runs their copies with fingers and unit
+# stacks collapsed
+EXTRACTED_CELLS := lna_core lna_replica lna_dac
+EXTRACTED_RAW := $(patsubst %,build/extracted/%.spice,$(EXTRACTED_CELLS))
+EXTRACTED_MERGED := $(patsubst %,build/extracted/%_merged.spice,$(EXTRACTED_CELLS))
 
-build/extracted/lna_replica.spice build/extracted/lna_dac.spice: build/extracted/%.spice: build/layout/%.gds spice/%.spice
+extracted: $(EXTRACTED_MERGED)
+
+$(EXTRACTED_RAW): build/extracted/%.spice: build/layout/%.gds spice/%.spice
 	$(SIGNOFF) extract signoff/$*.toml $*
 
-build/extracted/lna_core_merged.spice: build/layout/lna_core.gds spice/lna_core.spice spice/merge_fingers.py
-	$(SIGNOFF) extract signoff/lna_core.toml lna_core
-	$(PYTHON) spice/merge_fingers.py build/extracted/lna_core.spice $@
+$(EXTRACTED_MERGED): build/extracted/%_merged.spice: build/extracted/%.spice spice/merge_fingers.py
+	$(PYTHON) spice/merge_fingers.py $< $@
 
 # Verilog-A model of the core's devices, for the model and trim benches
 model: build/model/volterra_fet.osdi

@@ -6,9 +6,11 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+TMPDIR_LIMIT = 35
 FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow" / "orfs"
 DESIGN = "sky130hd/thetalin_serial/base"
@@ -21,7 +23,7 @@ def fail(message):
     sys.exit(1)
 
 
-def environment():
+def environment(temporary):
     env = dict(os.environ)
     for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
         env.pop(name, None)
@@ -30,7 +32,6 @@ def environment():
     # starts Qt, so their scratch and state folders are moved into the run.
     scratch = WORK / "scratch"
     folders = {
-        "TMPDIR": scratch / "tmp",
         "HOME": scratch / "home",
         "XDG_RUNTIME_DIR": scratch / "runtime",
         "XDG_CACHE_HOME": scratch / "cache",
@@ -41,10 +42,16 @@ def environment():
     for name, folder in folders.items():
         folder.mkdir(parents=True, exist_ok=True, mode=0o700)
         env[name] = str(folder)
+
+    # Yosys hangs in ABC when TMPDIR is longer than 35 characters and no terminal
+    # type is set (doc/notes/flow-abc-hang.rst), so the scratch folder for it is short.
+    if len(str(temporary)) > TMPDIR_LIMIT:
+        fail(f"TMPDIR {temporary} is longer than {TMPDIR_LIMIT} characters")
+    env["TMPDIR"] = str(temporary)
     return env
 
 
-def flow_make(flow_home, targets, log_path):
+def flow_make(env, flow_home, targets, log_path):
     # Make runs from the work folder, because the final stage writes a scratch
     # file into the current folder and the flow's own folder must stay untouched.
     command = [
@@ -55,15 +62,15 @@ def flow_make(flow_home, targets, log_path):
         *targets,
     ]
     with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=WORK, env=environment(),
+        result = subprocess.run(command, cwd=WORK, env=env, stdin=subprocess.DEVNULL,
                                 stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         fail(f"make {' '.join(targets)} exited with {result.returncode}, see {log_path}")
     return log_path.read_text()
 
 
-def flow_setting(flow_home, name):
-    text = flow_make(flow_home, [f"print-{name}"], WORK / f"print_{name}.log")
+def flow_setting(env, flow_home, name):
+    text = flow_make(env, flow_home, [f"print-{name}"], WORK / f"print_{name}.log")
     found = re.findall(rf"^{name}: (\S+)$", text, re.MULTILINE)
     if len(found) != 1:
         fail(f"the flow gives no single value of {name}")
@@ -93,9 +100,9 @@ def route_violations():
     return count
 
 
-def corner_slacks(corner, liberty, threads):
+def corner_slacks(env, corner, liberty, threads):
     results = WORK / "results" / DESIGN
-    env = environment()
+    env = dict(env)
     env.update({
         "SLACK_LIBERTY": str(liberty),
         "SLACK_ODB": str(results / "6_final.odb"),
@@ -107,7 +114,7 @@ def corner_slacks(corner, liberty, threads):
         result = subprocess.run(
             ["openroad", "-no_init", "-no_splash", "-threads", threads,
              "-exit", str(FLOW / "slack.tcl")],
-            env=env, stdout=log, stderr=subprocess.STDOUT)
+            env=env, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text()
     if result.returncode != 0:
         fail(f"OpenROAD exited with {result.returncode} at the {corner} corner, see {log_path}")
@@ -136,16 +143,20 @@ def main():
         shutil.rmtree(WORK)
     WORK.mkdir(parents=True)
 
-    corners = {corner: Path(flow_setting(flow_home, f"{corner.upper()}_LIB_FILES"))
-               for corner in ("slow", "fast")}
-    for liberty in corners.values():
-        if not liberty.is_file():
-            fail(f"missing {liberty}")
-    threads = flow_setting(flow_home, "NUM_CORES")
+    with tempfile.TemporaryDirectory(prefix="flow_bench_", dir="/tmp") as temporary:
+        env = environment(temporary)
 
-    flow_make(flow_home, ["finish"], WORK / "flow.log")
-    violations = route_violations()
-    slacks = [corner_slacks(corner, liberty, threads) for corner, liberty in corners.items()]
+        corners = {corner: Path(flow_setting(env, flow_home, f"{corner.upper()}_LIB_FILES"))
+                   for corner in ("slow", "fast")}
+        for liberty in corners.values():
+            if not liberty.is_file():
+                fail(f"missing {liberty}")
+        threads = flow_setting(env, flow_home, "NUM_CORES")
+
+        flow_make(env, flow_home, ["finish"], WORK / "flow.log")
+        violations = route_violations()
+        slacks = [corner_slacks(env, corner, liberty, threads)
+                  for corner, liberty in corners.items()]
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {min(item['setup'] for item in slacks):.4f}")

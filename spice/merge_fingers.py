@@ -11,6 +11,14 @@ The fingers keep nf=1 and their own width. The kit's ff and ss corners move
 a device with nf=100 by 6 to 8% against the same 100 fingers apart, so
 folding them into nf would not be the extracted circuit. Copies made with m
 share one mismatch draw, so the result is for runs without mismatch samples.
+
+Series stacks with a private middle node (the DAC's cascoded units) are
+collapsed too. Units of the same devices on the same outer nets sit at the
+same middle voltage at nominal devices, so their middle nodes are joined
+first, with the parasitic capacitance of each, and the fingers then merge.
+Capacitors between the same two nets are summed. On the DAC this leaves 43
+of 219 transistors, and a two-tone run at tt went from 59 s to 10 s with
+the tones and IM3 unchanged to 1e-7 dB.
 """
 
 import argparse
@@ -18,6 +26,7 @@ import re
 import sys
 from pathlib import Path
 
+CAPACITOR = re.compile(r"^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 DEVICE = re.compile(r"^[Xx]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 AREAS = ("ad", "as", "pd", "ps")
@@ -86,31 +95,122 @@ def merge_devices(lines, first_number):
     return merged
 
 
+def join_middle_nodes(lines, ports):
+    """Device and capacitor lines with equivalent private stack nodes joined.
+
+    A private node is an internal net that is the drain or source of exactly
+    two single fingers and of nothing else but capacitors. Nodes whose two
+    devices match in model, size, gate, body and far end are the same node
+    of identical units, and take the name of the first one.
+    """
+    uses = {}
+    for number, line in lines:
+        match = DEVICE.match(line)
+        if match and single_finger(line):
+            drain, gate, source, body, model, rest = match.groups()
+            parameters = dict(PARAMETER.findall(rest))
+            for role, net in (("drain", drain), ("source", source)):
+                far = source if role == "drain" else drain
+                uses.setdefault(net, []).append(
+                    ("end", (model, parameters.get("w"), parameters.get("l"), gate, body, far)))
+            uses.setdefault(gate, []).append(("other", None))
+            uses.setdefault(body, []).append(("other", None))
+        elif match:
+            for net in match.groups()[:4]:
+                uses.setdefault(net, []).append(("other", None))
+
+    private = {net for net, items in uses.items()
+               if net not in ports and len(items) == 2 and all(kind == "end" for kind, _ in items)}
+    names = {}
+    first = {}
+    for net in [net for net in uses if net in private]:
+        ends = [description for _, description in uses[net]]
+        if any(description[5] in private for description in ends):
+            continue
+        if ends[0][5] == ends[1][5]:
+            continue
+        key = tuple(sorted(ends))
+        names[net] = first.setdefault(key, net)
+
+    joined = []
+    for number, line in lines:
+        fields = line.split()
+        device = DEVICE.match(line)
+        capacitor = CAPACITOR.match(line)
+        if device:
+            fields[1:5] = [names.get(net, net) for net in fields[1:5]]
+        elif capacitor:
+            fields[1:3] = [names.get(net, net) for net in fields[1:3]]
+            if fields[1] == fields[2]:
+                continue
+        elif any(field in names for field in fields):
+            raise NetlistError(f"line {number}: a stack node is used by an element that is not a transistor or capacitor")
+        else:
+            joined.append((number, line))
+            continue
+        joined.append((number, " ".join(fields) + "\n"))
+    return joined
+
+
+def sum_capacitors(lines):
+    """Lines with the capacitors between the same two nets summed into the first of them."""
+    groups = {}
+    kept = []
+    for number, line in lines:
+        match = CAPACITOR.match(line)
+        if not match:
+            kept.append((number, line))
+            continue
+        first, second, farads = match.groups()
+        try:
+            farads = value(farads)
+        except ValueError:
+            raise NetlistError(f"line {number}: capacitor value {farads!r} is not a number") from None
+        ends = tuple(sorted((first, second)))
+        if ends not in groups:
+            groups[ends] = {"index": len(kept), "lines": [], "farads": 0.0}
+            kept.append(None)
+        groups[ends]["lines"].append((number, line))
+        groups[ends]["farads"] += farads
+
+    for (first, second), group in groups.items():
+        number, line = group["lines"][0]
+        if len(group["lines"]) > 1:
+            line = f"{line.split()[0]} {first} {second} {group['farads']:.6g}\n"
+        kept[group["index"]] = (number, line)
+    return kept
+
+
 def rewrite(text, source_name):
     out = [f"* parallel fingers collapsed by spice/merge_fingers.py from {source_name}\n"]
-    devices = []
-    inside = False
+    body = None
+    ports = set()
     count = 0
     for number, line in enumerate(text.splitlines(keepends=True), 1):
         lowered = line.lower()
         if lowered.startswith(".subckt"):
-            if inside:
+            if body is not None:
                 raise NetlistError(f"line {number}: subcircuit inside a subcircuit")
-            inside, devices = True, []
+            body, ports = [], set(line.split()[2:])
+            out.append(line)
         elif lowered.startswith(".ends"):
-            if not inside:
+            if body is None:
                 raise NetlistError(f"line {number}: .ends without .subckt")
+            joined = sum_capacitors(join_middle_nodes(body, ports))
+            devices = [(n, text_line) for n, text_line in joined if single_finger(text_line)]
+            out.extend(text_line for _, text_line in joined if not single_finger(text_line))
             merged = merge_devices(devices, count)
             count += len(merged)
             out.extend(merged)
-            inside = False
+            out.append(line)
+            body = None
+        elif body is not None:
+            body.append((number, line))
         elif single_finger(line):
-            if not inside:
-                raise NetlistError(f"line {number}: transistor outside a subcircuit")
-            devices.append((number, line))
-            continue
-        out.append(line)
-    if inside:
+            raise NetlistError(f"line {number}: transistor outside a subcircuit")
+        else:
+            out.append(line)
+    if body is not None:
         raise NetlistError("the last subcircuit has no .ends")
     return "".join(out)
 

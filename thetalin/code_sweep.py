@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thetalin import measure, search, twotone
+from thetalin import frame, measure, search, twotone
 from thetalin.current_map import extracted_cells, map_point, netlist_label, publish
 
 
@@ -14,7 +14,7 @@ def sweep(jobs, folder, extracted=False):
     cells, includes = twotone.CELL_FILES, twotone.INCLUDES
     if extracted:
         cells = extracted_cells(cells)
-    tasks = [(code, pin) for code in range(search.CODES) for pin in measure.PINS_DBM]
+    tasks = [(code, pin) for code in range(frame.CODES) for pin in measure.PINS_DBM]
 
     def one(task):
         code, pin = task
@@ -26,7 +26,7 @@ def sweep(jobs, folder, extracted=False):
 
     low, high = measure.PINS_DBM
     curve = {}
-    for code in range(search.CODES):
+    for code in range(frame.CODES):
         core = results[(code, high)][0]
         point = measure.intercept(low, results[(code, low)][1], high, results[(code, high)][1])
         curve[code] = (1e3 * core, point)
@@ -35,21 +35,22 @@ def sweep(jobs, folder, extracted=False):
 
 def report(curve, netlist="schematic"):
     best, best_iip3, _ = search.best_of_all({code: point for code, (_, point) in curve.items()})
-    ends = {code: curve[code][1].iip3_dbm for code in (0, search.CODES - 1)}
+    ends = {code: curve[code][1].iip3_dbm for code in (0, frame.CODES - 1)}
     lines = ["IIP3 over the codes at tt", "=========================", "",
              "Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain ngspice "
              f"at tt, 1.8 V, 27 C, {netlist}, with the estimated wire loads of the blocks not drawn, "
-             "-35 and -30 dBm per tone, worse sideband. The core current is the mean under the "
+             "-35 and -30 dBm per tone, worse sideband. A code is valid where the IM3 slopes of "
+             "both sidebands lie within 2.5 to 3.5. The core current is the mean under the "
              "-30 dBm tones.", "",
              ".. list-table::", "   :header-rows: 1", "",
-             "   * - Code", "     - Core current (mA)", "     - IIP3 (dBm)", "     - IM3 slope",
+             "   * - Code", "     - Core current (mA)", "     - IIP3 (dBm)", "     - IM3 slopes, lower / upper",
              "     - Valid"]
     for code, (core, point) in sorted(curve.items()):
         lines += [f"   * - {code}", f"     - {core:.3f}", f"     - {point.iip3_dbm:+.2f}",
-                  f"     - {point.slope:.2f}", f"     - {'yes' if point.valid else 'no'}"]
+                  f"     - {point.slopes_text()}", f"     - {'yes' if point.valid else 'no'}"]
     lines += ["", f"Best valid code: {best} at {best_iip3:+.2f} dBm, "
               f"{best_iip3 - ends[0]:.2f} dB above code 0 and "
-              f"{best_iip3 - ends[search.CODES - 1]:.2f} dB above code {search.CODES - 1}.", ""]
+              f"{best_iip3 - ends[frame.CODES - 1]:.2f} dB above code {frame.CODES - 1}.", ""]
     return "\n".join(lines)
 
 
@@ -70,6 +71,7 @@ def signoff_ends(codes, jobs):
         point = measure.intercept(low, levels[(code, low)], high, levels[(code, high)])
         print(f"iip3_code{code}_dbm = {point.iip3_dbm:.3f}")
         print(f"im3_slope_code{code} = {point.slope:.3f}")
+        print(f"code {code}: sideband slopes {point.slopes_text()}, {'valid' if point.valid else 'not valid'}")
 
 
 def main(argv=None):

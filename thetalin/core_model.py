@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thetalin import measure, twotone
+from thetalin import frame, measure, twotone
 
 ROOT = twotone.ROOT
 TOP = ROOT / "spice" / "thetalin.spice"
@@ -264,7 +264,7 @@ def bias_deck(setup, codes, top="probe_top.spice", subckt="thetalin_probe", prob
         lines.append(f"VTRIM{index} trim{index} 0 DC 0")
     lines += ["VVEN ven 0 DC 0", "VIEN ien 0 DC 0", "", ".control", "set num_threads=1"]
     for code in codes:
-        levels = twotone.register_levels(code)
+        levels = frame.output_levels(code)
         for index in range(5):
             lines.append(f"alter VTRIM{index} dc = {setup.vdd * levels[f'trim{index}']:g}")
         named = ("vg", "vs", "vx", "vd", "vtop", "vvb", "idac", "icore") if probes else ("icore",)

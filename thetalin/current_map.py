@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thetalin import measure, search, twotone
+from thetalin import frame, measure, twotone
 
 ROOT = twotone.ROOT
 CORE_PROBE = "i(l.xdut.xld.l1)"
@@ -69,7 +69,7 @@ def map_point(folder, scale, pin_dbm, cells, includes, code=MAP_CODE, ngspice="n
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = twotone.two_tone_deck(
-        code, pin_dbm, twotone.PLAIN_VDD, sel=search.SEL_OFF, includes=includes,
+        code, pin_dbm, twotone.PLAIN_VDD, sel=frame.SEL_OFF, includes=includes,
         iref_a=twotone.IREF_A * scale, cell_files=cells, probes=(CORE_PROBE,))
     (folder / twotone.DECK_NAME).write_text(deck)
     twotone.write_spiceinit(folder)
@@ -105,12 +105,11 @@ def run_map(name, candidate, scales, pins_dbm, jobs, folder, extracted=False):
     for scale in scales:
         core = results[(scale, pins_dbm[-1])][0]
         single = min(measure.single_iip3(pins_dbm[-1], results[(scale, pins_dbm[-1])][1]))
-        slope = None
+        point = None
         if len(pins_dbm) == 2:
             point = measure.intercept(pins_dbm[0], results[(scale, pins_dbm[0])][1],
                                       pins_dbm[1], results[(scale, pins_dbm[1])][1])
-            slope = point.slope
-        rows.append((scale, 1e3 * core, single, slope))
+        rows.append((scale, 1e3 * core, single, point))
     return rows, netlist_label(cells)
 
 
@@ -134,12 +133,23 @@ def report(name, title, rows, pins_dbm, netlist="schematic", command=None):
              "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Reference scale", "     - Core current (mA)", f"     - IIP3 at {pins_dbm[-1]:g} dBm (dBm)"]
     if len(pins_dbm) == 2:
-        lines.append(f"     - IM3 slope, {pins_dbm[0]:g} to {pins_dbm[1]:g} dBm")
-    for scale, core, single, slope in rows:
+        lines += [f"     - IIP3, {pins_dbm[0]:g} and {pins_dbm[1]:g} dBm (dBm)",
+                  "     - IM3 slopes, lower / upper", "     - Valid"]
+    for scale, core, single, point in rows:
         lines += [f"   * - {scale:g}", f"     - {core:.2f}", f"     - {single:+.2f}"]
-        if slope is not None:
-            lines.append(f"     - {slope:.2f}")
-    lines += ["", f"Highest point: {iip3:+.2f} dBm at {current:.2f} mA. Interior maxima: {maxima}.", ""]
+        if point is not None:
+            lines += [f"     - {point.iip3_dbm:+.2f}", f"     - {point.slopes_text()}",
+                      f"     - {'yes' if point.valid else 'no'}"]
+    lines += ["", f"Highest point: {iip3:+.2f} dBm at {current:.2f} mA. Interior maxima: {maxima}."]
+    valid = [row for row in rows if row[3] is not None and row[3].valid]
+    if len(pins_dbm) == 2:
+        if valid:
+            best = max(valid, key=lambda row: row[3].iip3_dbm)
+            lines.append(f"Highest point with both IM3 slopes within 2.5 to 3.5: "
+                         f"{best[3].iip3_dbm:+.2f} dBm at {best[1]:.2f} mA.")
+        else:
+            lines.append("No point has both IM3 slopes within 2.5 to 3.5.")
+    lines.append("")
     return "\n".join(lines)
 
 

@@ -14,7 +14,8 @@ TEMPERATURES_C = (-20.0, 0.0, 27.0, 50.0, 85.0)
 
 def held_line(temperature, code, point):
     return (f"temp {temperature:g} C: code {code}, iip3 {point.iip3_dbm:.3f} dBm, "
-            f"slope {point.slope:.3f}, sideband {point.sideband}")
+            f"sideband {point.sideband}, slopes {point.sideband_slope[0]:.3f} / {point.sideband_slope[1]:.3f}, "
+            f"{'valid' if point.valid else 'not valid'}")
 
 
 def main(argv=None):

@@ -6,8 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thetalin import register_sim, search, twotone
-from thetalin.measure import PINS_DBM, intercept, levels_of
+from thetalin import frame, register_sim, search, twotone
+from thetalin.measure import PINS_DBM, SLOPE_RANGE, intercept, levels_of
 
 # A shipped part is trimmed once at the tester's temperature
 TESTER_TEMPERATURE_C = 27
@@ -46,10 +46,10 @@ class SimulatedTester(search.Instrument):
         if self.outputs.ven and self.outputs.ien:
             raise search.SearchError("register drives ven and ien together")
         if self.outputs.ven:
-            return search.SEL_VB
+            return frame.SEL_VB
         if self.outputs.ien:
-            return search.SEL_COPY
-        return search.SEL_OFF
+            return frame.SEL_COPY
+        return frame.SEL_OFF
 
     def two_tone(self, pin_dbm, temperature=None):
         return self.two_tone_many([(None, pin_dbm, temperature)])[0]
@@ -92,27 +92,33 @@ class SimulatedTester(search.Instrument):
 def supply_power_mw(tester, code, pin_dbm):
     """Supply power at a code, from the mean supply current of a two-tone run."""
     _, _, vdd = twotone.signoff_setup()
-    tester.write_frame(search.frame_bits(search.SEL_OFF, code))
+    tester.write_frame(frame.bits(code))
     tester.two_tone(pin_dbm)
     return 1e3 * vdd * (tester.last_run.supply_current_a + IREF_A)
 
 
 def report_held(tester, result):
-    """IIP3 and slope of the 27 C code at both ends of the temperature range."""
-    tester.write_frame(search.frame_bits(search.SEL_OFF, result.code))
+    """IIP3 of the 27 C code at both ends of the temperature range, worse end and sideband.
+
+    The slope figure is the sideband slope farthest from 3 at either end, so
+    that the row fails where any sideband's intercept would not count.
+    """
+    tester.write_frame(frame.bits(result.code))
     requests = [(None, pin, temperature) for temperature in FIELD_TEMPERATURES_C for pin in PINS_DBM]
     waves = iter(tester.two_tone_many(requests))
-    worst = None
+    points = []
     for temperature in FIELD_TEMPERATURES_C:
         low, high = (levels_of(next(waves)) for _ in PINS_DBM)
         point = intercept(PINS_DBM[0], low, PINS_DBM[1], high)
-        print(f"code {result.code} held at {temperature} C: IIP3 {point.iip3_dbm:.2f} dBm, "
-              f"slope {point.slope:.2f}")
-        if worst is None or point.iip3_dbm < worst.iip3_dbm:
-            worst = point
+        print(f"code {result.code} held at {temperature} C: IIP3 {point.iip3_dbm:.2f} dBm "
+              f"({point.sideband} sideband), slopes {point.slopes_text()}, "
+              f"{'valid' if point.valid else 'not valid'}")
+        points.append(point)
+    worst = min(points, key=lambda point: point.iip3_dbm)
+    outer = max((point.outer_slope for point in points), key=lambda slope: abs(slope - sum(SLOPE_RANGE) / 2))
     print(f"trim_code = {result.code}")
     print(f"iip3_dbm = {worst.iip3_dbm:.3f}")
-    print(f"im3_slope = {worst.slope:.3f}")
+    print(f"im3_slope = {outer:.3f}")
     return 0
 
 
@@ -127,7 +133,7 @@ def main(argv=None):
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/trim")
     folder.mkdir(parents=True, exist_ok=True)
     tester = SimulatedTester(folder, temperature=TESTER_TEMPERATURE_C if args.held else None)
-    if tester.outputs.trim != 16 or tester.selected() != search.SEL_OFF:
+    if tester.outputs.trim != 16 or tester.selected() != frame.SEL_OFF:
         raise search.SearchError(f"register after reset holds {tester.outputs}, not code 16 with sel 0")
 
     result = search.trim(tester)
@@ -137,13 +143,15 @@ def main(argv=None):
 
     if args.table:
         print()
-        print("| code | IIP3 (dBm) | IM3 slope | valid |")
+        print("| code | IIP3 (dBm) | IM3 slopes, lower / upper | valid |")
         print("|---:|---:|---:|:---:|")
         for code, point in sorted(result.intercepts.items()):
-            print(f"| {code} | {point.iip3_dbm:.2f} | {point.slope:.2f} | {'yes' if point.valid else 'no'} |")
+            print(f"| {code} | {point.iip3_dbm:.2f} | {point.slopes_text()} | {'yes' if point.valid else 'no'} |")
         print()
     print(f"codes measured in turn: {', '.join(str(code) for code in result.codes)}")
     print(f"codes_measured = {len(result.codes)}")
+    written = result.intercepts[result.code]
+    print(f"written code {result.code}: {written.sideband} sideband worse, slopes {written.slopes_text()}")
     print(f"trim_code = {result.code}")
     print(f"iip3_dbm = {result.iip3_dbm:.3f}")
     print(f"im3_slope = {result.slope:.3f}")

@@ -47,6 +47,8 @@ class ToneLevels:
 
 @dataclass(frozen=True)
 class Intercept:
+    """Two-power intercept: the worse sideband's IIP3 and slope, and both sidebands'."""
+
     iip3_dbm: float
     slope: float
     sideband: str
@@ -55,7 +57,17 @@ class Intercept:
 
     @property
     def valid(self):
-        return slope_valid(self.slope)
+        """A code's intercept counts only where both sidebands' IM3 slopes are in range."""
+        return all(slope_valid(slope) for slope in self.sideband_slope)
+
+    @property
+    def outer_slope(self):
+        """The sideband slope farthest from the middle of the valid range."""
+        middle = sum(SLOPE_RANGE) / 2.0
+        return max(self.sideband_slope, key=lambda slope: abs(slope - middle))
+
+    def slopes_text(self):
+        return " / ".join(f"{slope:.2f}" for slope in self.sideband_slope)
 
 
 def slope_valid(slope):
@@ -291,6 +303,8 @@ def main(argv=None):
     print(f"iip3_dbm {result.iip3_dbm:.3f}")
     print(f"im3_slope {result.slope:.3f}")
     print(f"sideband {result.sideband}")
+    for name, slope in zip(SIDEBANDS, result.sideband_slope):
+        print(f"im3_slope_{name} {slope:.3f}")
     print(f"slope_valid {'yes' if result.valid else 'no'}")
     return 0
 

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thetalin import core_model, measure, search, twotone
+from thetalin import core_model, frame, measure, search, twotone
 
 AGREEMENT_CODES = (0, 15, 31)
 PARALLEL_RUNS = int(os.environ.get("THETALIN_PARALLEL_RUNS", "4"))
@@ -27,10 +27,10 @@ class ModelTester(search.Instrument):
         self.code = None
 
     def write_frame(self, bits):
-        word = int("".join(str(bit) for bit in bits), 2)
-        if len(bits) != 8 or word >> 7:
-            raise search.SearchError(f"not a valid frame: {bits}")
-        self.code = word & 31
+        try:
+            _, self.code = frame.decode(bits)
+        except frame.FrameError as error:
+            raise search.SearchError(str(error)) from None
 
     def release_force(self):
         pass
@@ -95,16 +95,17 @@ def agreement(folder):
     transistor_points = intercepts(transistor, codes)
 
     print()
-    print("| code | IIP3 transistors (dBm) | IIP3 model (dBm) | error (dB) | slope t / m "
-          "| gain t / m (dB) | S11 t / m (dB) | NF t / m (dB) |")
-    print("|---:|---:|---:|---:|---:|---:|---:|---:|")
+    print("| code | IIP3 transistors (dBm) | IIP3 model (dBm) | error (dB) | slopes t | slopes m "
+          "| valid t / m | gain t / m (dB) | S11 t / m (dB) | NF t / m (dB) |")
+    print("|---:|---:|---:|---:|---:|---:|:---:|---:|---:|---:|")
     worst = 0.0
     for code in codes:
         bias, ours = points[code], small[code]
         error = model_points[code].iip3_dbm - transistor_points[code].iip3_dbm
         worst = max(worst, abs(error))
         print(f"| {code} | {transistor_points[code].iip3_dbm:.2f} | {model_points[code].iip3_dbm:.2f} "
-              f"| {error:+.2f} | {transistor_points[code].slope:.2f} / {model_points[code].slope:.2f} "
+              f"| {error:+.2f} | {transistor_points[code].slopes_text()} | {model_points[code].slopes_text()} "
+              f"| {'yes' if transistor_points[code].valid else 'no'} / {'yes' if model_points[code].valid else 'no'} "
               f"| {bias.gain_db:.2f} / {ours['gain_db']:.2f} | {bias.s11_db:.2f} / {ours['s11_db']:.2f} "
               f"| {bias.nf_db:.2f} / {ours['nf_db']:.2f} |")
     print()
@@ -121,7 +122,7 @@ def agreement(folder):
 
 def trim(folder):
     setup = core_model.setup(folder)
-    codes = list(range(search.CODES))
+    codes = list(range(frame.CODES))
     jobs = max(1, PARALLEL_RUNS)
     points = core_model.operating_points(setup, codes, jobs=jobs)
     fits = core_model.fit_core(setup, points, jobs=jobs)
@@ -131,14 +132,15 @@ def trim(folder):
     curve = intercepts(results, codes)
     print()
     for code, point in sorted(curve.items()):
-        print(f"model code {code}: iip3 {point.iip3_dbm:.3f} dBm, slope {point.slope:.3f}")
-    best, best_iip3, best_slope = search.best_of_all(curve)
-    print(f"best of all codes: {best}, {best_iip3:.2f} dBm, slope {best_slope:.2f}")
+        print(f"model code {code}: iip3 {point.iip3_dbm:.3f} dBm, slopes {point.slopes_text()}, "
+              f"{'valid' if point.valid else 'not valid'}")
+    best, best_iip3, _ = search.best_of_all(curve)
+    print(f"best valid of all codes: {best}, {best_iip3:.2f} dBm, slopes {curve[best].slopes_text()}")
 
     tester = ModelTester(setup, fits, {point: levels for point, (levels, _) in results.items()})
     result = search.trim(tester)
     print(f"search measured codes {sorted(result.codes)} and wrote code {result.code}, "
-          f"{result.iip3_dbm:.2f} dBm, slope {result.slope:.2f}")
+          f"{result.iip3_dbm:.2f} dBm, slopes {result.intercepts[result.code].slopes_text()}")
     print(f"trim_code = {result.code}")
     print(f"best_code = {best}")
     print(f"loss_db = {best_iip3 - result.iip3_dbm:.3f}")

@@ -103,14 +103,6 @@ class Outputs:
     ien: int
 
 
-def frame_bits(code, select=0, reserved=0):
-    """The eight bits of a frame, MSB first."""
-    if not 0 <= code < 32 or not 0 <= select < 4 or reserved not in (0, 1):
-        raise ValueError(f"no frame has code {code}, sel {select}, bit 7 {reserved}")
-    word = reserved << 7 | select << 5 | code
-    return [word >> shift & 1 for shift in range(7, -1, -1)]
-
-
 def _tool(name):
     path = shutil.which(name)
     if path is None:

@@ -4,18 +4,13 @@ import math
 from abc import ABC, abstractmethod
 from dataclasses import dataclass, field
 
-from thetalin.measure import (
-    PINS_DBM, SLOPE_RANGE, Intercept, intercept, levels_of, single_iip3, slope_valid,
-)
+from thetalin import frame
+from thetalin.frame import CODES
+from thetalin.measure import PINS_DBM, SLOPE_RANGE, Intercept, intercept, levels_of, single_iip3
 
-CODES = 32
 CODE_BUDGET = 10
 BRACKET_BUDGET = 6
 SLOPE_TEXT = f"{SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g} dB/dB"
-
-SEL_OFF = 0
-SEL_VB = 1
-SEL_COPY = 2
 
 
 class SearchError(Exception):
@@ -23,17 +18,7 @@ class SearchError(Exception):
 
 
 class NoValidCode(SearchError):
-    """No measured code has an IM3 slope inside the valid range."""
-
-
-def frame_bits(sel, code):
-    """Register frame, MSB first: reserved 0, sel[1:0], trim[4:0]."""
-    if sel not in (SEL_OFF, SEL_VB, SEL_COPY):
-        raise ValueError(f"sel {sel} is not 0, 1 or 2")
-    if not 0 <= code < CODES:
-        raise ValueError(f"trim code {code} is outside 0..{CODES - 1}")
-    word = (sel << 5) | code
-    return tuple((word >> bit) & 1 for bit in range(7, -1, -1))
+    """No measured code has both sidebands' IM3 slopes inside the valid range."""
 
 
 class Instrument(ABC):
@@ -110,7 +95,7 @@ class _Session:
 
         # Register writes keep sel at 0, so the atest pin stays disconnected.
         if self.loaded != code:
-            self.instrument.write_frame(frame_bits(SEL_OFF, code))
+            self.instrument.write_frame(frame.bits(code))
             self.instrument.release_force()
             self.loaded = code
 
@@ -135,7 +120,7 @@ class _Session:
 
         # Register writes keep sel at 0, so the atest pin stays disconnected.
         results = self.instrument.two_tone_many(
-            [(frame_bits(SEL_OFF, code), pin_dbm) for code, pin_dbm in wanted])
+            [(frame.bits(code), pin_dbm) for code, pin_dbm in wanted])
         if len(results) != len(wanted):
             raise SearchError(f"{len(wanted)} points asked, {len(results)} measured")
         self.loaded = wanted[-1][0] if wanted else self.loaded
@@ -249,10 +234,11 @@ def trim(instrument, pins_dbm=PINS_DBM, budget=CODE_BUDGET, bracket_budget=BRACK
         measure_both(wanted)
 
     # Codes passed over by a jump lie between a valid code and the invalid
-    # ones, nearer the peak. Step in from the valid code while it stays valid.
-    for start in sorted(jumped):
-        if not intercepts[start].valid:
-            continue
+    # ones, nearer the peak. Step in from the valid code while it stays valid,
+    # the valid code with the higher IIP3 first, since the budget may not
+    # reach both sides.
+    valid_jumped = [code for code in jumped if intercepts[code].valid]
+    for start in sorted(valid_jumped, key=lambda c: (-intercepts[c].iip3_dbm, c)):
         step = 1 if start < centre else -1
         code = start + step
         while code not in intercepts and affordable([code]):
@@ -263,8 +249,8 @@ def trim(instrument, pins_dbm=PINS_DBM, budget=CODE_BUDGET, bracket_budget=BRACK
 
     valid = {code: result for code, result in intercepts.items() if result.valid}
     if not valid:
-        summary = ", ".join(f"{code}: slope {result.slope:.2f}" for code, result in sorted(intercepts.items()))
-        raise NoValidCode(f"no measured code has an IM3 slope within {SLOPE_TEXT} ({summary})")
+        summary = ", ".join(f"{code}: slopes {result.slopes_text()}" for code, result in sorted(intercepts.items()))
+        raise NoValidCode(f"no measured code has both IM3 slopes within {SLOPE_TEXT} ({summary})")
 
     code = max(sorted(valid), key=lambda c: valid[c].iip3_dbm)
     return TrimResult(
@@ -279,9 +265,10 @@ def trim(instrument, pins_dbm=PINS_DBM, budget=CODE_BUDGET, bracket_budget=BRACK
 
 
 def best_of_all(curve):
-    """Best valid IIP3 over all 32 codes as (code, iip3_dbm, slope).
+    """Best valid IIP3 over all 32 codes as (code, iip3_dbm, slope of the worse sideband).
 
-    curve maps each code 0..31 to an Intercept or an (iip3_dbm, slope) pair.
+    curve maps each code 0..31 to an Intercept, whose both sidebands must
+    have valid slopes for the code to count.
     """
     items = dict(curve) if isinstance(curve, dict) else dict(enumerate(curve))
     missing = sorted(set(range(CODES)) - set(items))
@@ -289,15 +276,15 @@ def best_of_all(curve):
     if missing or extra:
         raise SearchError(f"curve must hold codes 0..{CODES - 1}; missing {missing}, unexpected {extra}")
 
-    points = {}
     for code, item in items.items():
-        iip3, slope = (item.iip3_dbm, item.slope) if isinstance(item, Intercept) else item
-        if not (math.isfinite(iip3) and math.isfinite(slope)):
+        if not isinstance(item, Intercept):
+            raise SearchError(f"code {code} is a {type(item).__name__}, not an Intercept")
+        numbers = (item.iip3_dbm, *item.sideband_iip3_dbm, *item.sideband_slope)
+        if not all(math.isfinite(number) for number in numbers):
             raise SearchError(f"code {code} has a non-finite IIP3 or slope")
-        points[code] = (iip3, slope)
 
-    valid = [code for code in sorted(points) if slope_valid(points[code][1])]
+    valid = [code for code in sorted(items) if items[code].valid]
     if not valid:
-        raise NoValidCode(f"no code of the curve has an IM3 slope within {SLOPE_TEXT}")
-    code = max(valid, key=lambda c: points[c][0])
-    return code, points[code][0], points[code][1]
+        raise NoValidCode(f"no code of the curve has both IM3 slopes within {SLOPE_TEXT}")
+    code = max(valid, key=lambda c: items[c].iip3_dbm)
+    return code, items[code].iip3_dbm, items[code].slope

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from thetalin import measure, search
+from thetalin import frame, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -66,16 +66,6 @@ class TwoToneRun:
     folder: Path
 
 
-def register_levels(code, sel=search.SEL_OFF):
-    """DC pin levels (0 or 1) that the register drives for one frame."""
-    bits = search.frame_bits(sel, code)
-    word = int("".join(str(bit) for bit in bits), 2)
-    levels = {f"trim{index}": (word >> index) & 1 for index in range(5)}
-    levels["ven"] = int(sel == search.SEL_VB)
-    levels["ien"] = int(sel == search.SEL_COPY)
-    return levels
-
-
 def run_name(code, pin_dbm, temperature=None):
     name = f"code{code:02d}_{'m' if pin_dbm < 0 else 'p'}{abs(pin_dbm):g}dbm"
     return name if temperature is None else f"{name}_{temperature:g}c"
@@ -120,7 +110,7 @@ def signoff_setup():
     return header, netlist, vdd
 
 
-def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=search.SEL_OFF,
+def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=frame.SEL_OFF,
                   includes=None, load_includes=None, load_lines=None, output=OUTPUT_NAME,
                   temperature=None, iref_a=IREF_A, cell_files=None, probes=()):
     includes = INCLUDES if includes is None else includes
@@ -128,7 +118,7 @@ def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=search.SEL_
     load_includes = LOAD_INCLUDES if load_includes is None else load_includes
     load_lines = LOAD_LINES if load_lines is None else load_lines
     emf = measure.emf_amplitude(pin_dbm, SOURCE_OHMS)
-    levels = register_levels(code, sel)
+    levels = frame.output_levels(code, sel)
     low_hz, high_hz = measure.TONES_HZ
 
     lines = [f"* thetalin two-tone, code {code}, {pin_dbm:g} dBm per tone, vdd {vdd:g} V"]
@@ -220,7 +210,7 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(SPICEINIT)
 
 
-def run_two_tone(code, pin_dbm, folder=None, sel=search.SEL_OFF, ngspice="ngspice",
+def run_two_tone(code, pin_dbm, folder=None, sel=frame.SEL_OFF, ngspice="ngspice",
                  temperature=None):
     """Run one two-tone transient and return the rf_out waveform and mean supply current."""
     if folder is None:
@@ -271,32 +261,3 @@ def execute(folder, deck, spiceinit=SPICEINIT, ngspice="ngspice"):
     except measure.MeasurementError as error:
         raise SimulationError(f"unusable output: {error}") from error
     return TwoToneRun(waveform, current, folder)
-
-
-class SpiceBench(search.Instrument):
-    """The trim search driven on the transistor netlist, one ngspice run per point."""
-
-    def __init__(self, folder, ngspice="ngspice"):
-        self.folder = Path(folder)
-        self.ngspice = ngspice
-        self.code = None
-        self.sel = None
-        self.runs = []
-
-    def write_frame(self, bits):
-        word = int("".join(str(bit) for bit in bits), 2)
-        if len(bits) != 8 or word >> 7:
-            raise ValueError(f"not a valid frame: {bits}")
-        self.sel = (word >> 5) & 3
-        self.code = word & 31
-
-    def release_force(self):
-        pass
-
-    def two_tone(self, pin_dbm):
-        if self.code is None:
-            raise SimulationError("no frame written before the two-tone run")
-        folder = self.folder / run_name(self.code, pin_dbm)
-        run = run_two_tone(self.code, pin_dbm, folder, self.sel, self.ngspice)
-        self.runs.append((self.code, pin_dbm, run.supply_current_a))
-        return run.waveform

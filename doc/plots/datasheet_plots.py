@@ -22,8 +22,10 @@ POWER_LINE = re.compile(
     rf"^pin {NUMBER} dBm: fund {NUMBER} / {NUMBER} dBm, im3 {NUMBER} / {NUMBER} dBm, "
     rf"floor (?:{NUMBER} dBm|none), supply {NUMBER} mA$")
 HELD_LINE = re.compile(
-    rf"^temp {NUMBER} C: code (\d+), iip3 {NUMBER} dBm, slope {NUMBER}, sideband (lower|upper)$")
-MODEL_LINE = re.compile(rf"^model code (\d+): iip3 {NUMBER} dBm, slope {NUMBER}$")
+    rf"^temp {NUMBER} C: code (\d+), iip3 {NUMBER} dBm, sideband (lower|upper), "
+    rf"slopes {NUMBER} / {NUMBER}, (valid|not valid)$")
+MODEL_LINE = re.compile(rf"^model code (\d+): iip3 {NUMBER} dBm, slopes {NUMBER} / {NUMBER}, (valid|not valid)$")
+SLOPES_CELL = re.compile(rf"^{NUMBER} / {NUMBER}$")
 RUN_CODE = re.compile(r"\bcode (\d+)\b")
 
 AC_CODES = (0, 15, 31)
@@ -31,7 +33,7 @@ CODES = 32
 REFERENCE_DBM = -35.0
 SLOPE_RANGE = (2.5, 3.5)
 BAND_GHZ = (2.40, 2.48)
-CODE_SWEEP_HEADER = ["Code", "Core current (mA)", "IIP3 (dBm)", "IM3 slope", "Valid"]
+CODE_SWEEP_HEADER = ["Code", "Core current (mA)", "IIP3 (dBm)", "IM3 slopes, lower / upper", "Valid"]
 
 LOG_NAMES = {
     "ac": "ac_tt.log",
@@ -64,8 +66,9 @@ class PowerPoint:
 class HeldPoint:
     temperature_c: float
     iip3_dbm: float
-    slope: float
     sideband: str
+    slopes: tuple
+    valid: bool
 
 
 # Reading the logs
@@ -143,10 +146,11 @@ def parse_held(path):
     code = int(code.group(1))
     points = []
     for match in matches:
-        temperature, line_code, iip3, slope, sideband = match.groups()
+        temperature, line_code, iip3, sideband, lower, upper, valid = match.groups()
         if int(line_code) != code:
             raise LogError(f"{path}: code {line_code} in a run of code {code}")
-        points.append(HeldPoint(float(temperature), float(iip3), float(slope), sideband))
+        points.append(HeldPoint(float(temperature), float(iip3), sideband, (float(lower), float(upper)),
+                                valid == "valid"))
     temperatures = [point.temperature_c for point in points]
     if any(b <= a for a, b in zip(temperatures, temperatures[1:])):
         raise LogError(f"{path}: temperatures do not rise")
@@ -154,7 +158,7 @@ def parse_held(path):
 
 
 def parse_model(path):
-    """{code: (iip3_dbm, slope)} from the trim bench's 'model code' lines.
+    """{code: (iip3_dbm, (lower, upper slope), valid)} from the trim bench's 'model code' lines.
 
     The trim bench prints more than these lines, so only lines that begin
     with 'model' are read, and each of them must parse.
@@ -169,14 +173,15 @@ def parse_model(path):
         code = int(match.group(1))
         if not 0 <= code < CODES or code in points:
             raise LogError(f"{path}:{number}: code {code} is out of range or repeated")
-        points[code] = (float(match.group(2)), float(match.group(3)))
+        points[code] = (float(match.group(2)), (float(match.group(3)), float(match.group(4))),
+                        match.group(5) == "valid")
     if len(points) < 2:
         raise LogError(f"{path}: fewer than two 'model code' lines")
     return points
 
 
 def parse_code_sweep(path):
-    """{code: (core_ma, iip3_dbm, slope, valid)} from the list-table of the code sweep report."""
+    """{code: (core_ma, iip3_dbm, (lower, upper slope), valid)} from the code sweep report's table."""
     rows = []
     for number, line in read_lines(path):
         text = line.strip()
@@ -189,10 +194,12 @@ def parse_code_sweep(path):
     points = {}
     for number, cells in rows[1:]:
         try:
-            if len(cells) != len(CODE_SWEEP_HEADER) or cells[4] not in ("yes", "no"):
+            slopes = SLOPES_CELL.match(cells[3]) if len(cells) == len(CODE_SWEEP_HEADER) else None
+            if not slopes or cells[4] not in ("yes", "no"):
                 raise ValueError
             code = int(cells[0])
-            point = (float(cells[1]), float(cells[2]), float(cells[3]), cells[4] == "yes")
+            point = (float(cells[1]), float(cells[2]), (float(slopes.group(1)), float(slopes.group(2))),
+                     cells[4] == "yes")
         except ValueError:
             raise LogError(f"{path}:{number}: garbled row {cells}") from None
         if code in points:
@@ -313,14 +320,16 @@ def plot_held(label, code, points, path):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8),
                                          gridspec_kw={"height_ratios": (2, 1)})
     top.plot(temperatures, [point.iip3_dbm for point in points], "o-", label=f"code {code} held")
-    outside = [point for point in points if not SLOPE_RANGE[0] <= point.slope <= SLOPE_RANGE[1]]
+    outside = [point for point in points if not point.valid]
     if outside:
         top.plot([point.temperature_c for point in outside], [point.iip3_dbm for point in outside], "o",
-                 ms=11, mfc="none", color="C3", label="slope outside 2.5 to 3.5")
+                 ms=11, mfc="none", color="C3", label="a slope outside 2.5 to 3.5")
     top.set_ylabel("IIP3 (dBm)")
     top.set_title(f"IIP3 of code {code}, trimmed at 27 C, over temperature", fontsize=10)
     top.legend(loc="lower right", fontsize=8)
-    bottom.plot(temperatures, [point.slope for point in points], "o-", color="C2", label="IM3 slope")
+    for index, (sideband, style) in enumerate((("lower", "o-"), ("upper", "s--"))):
+        bottom.plot(temperatures, [point.slopes[index] for point in points], style, color=f"C{2 + index}",
+                    label=f"IM3 slope, {sideband}")
     bottom.axhspan(*SLOPE_RANGE, color="0.9", zorder=0, label="valid slope")
     bottom.set_ylabel("IM3 slope (dB/dB)")
     bottom.set_xlabel("Temperature (C)")
@@ -339,10 +348,10 @@ def plot_code(model, sweep, sweep_label, path):
     valid = [code for code in sorted(sweep) if sweep[code][3]]
     invalid = [code for code in sorted(sweep) if not sweep[code][3]]
     axis.plot(valid, [sweep[code][1] for code in valid], "o", ms=4, color="C0",
-              label="transistors, valid slope")
+              label="transistors, both slopes valid")
     if invalid:
         axis.plot(invalid, [sweep[code][1] for code in invalid], "o", ms=4, mfc="none", color="C0",
-                  label="transistors, slope outside 2.5 to 3.5")
+                  label="transistors, a slope outside 2.5 to 3.5")
     axis.set_xlabel("Trim code")
     axis.set_ylabel("IIP3, worse sideband (dBm)")
     axis.set_title("IIP3 against trim code at tt, 27 C", fontsize=10)

@@ -48,17 +48,19 @@ def test_held_log():
     assert [point.temperature_c for point in points] == [-20.0, 27.0, 85.0]
     assert points[0].iip3_dbm == pytest.approx(0.61)
     assert points[1].sideband == "upper"
+    assert points[1].slopes == pytest.approx((3.57, 3.21))
+    assert not points[1].valid and points[0].valid
 
 
 def test_model_log_reads_only_model_lines():
     assert plots.parse_model(CASES / "trim_model.log") == {
-        14: (5.01, 3.02), 15: (5.12, 3.01), 16: (4.87, 2.99)}
+        14: (5.01, (3.02, 3.02), True), 15: (5.12, (3.01, 3.01), True), 16: (4.87, (2.99, 2.99), True)}
 
 
 def test_code_sweep_table():
     points = plots.parse_code_sweep(CASES / "code_sweep.rst")
     assert sorted(points) == list(range(32))
-    assert points[15] == (2.945, 5.5, 3.0, True)
+    assert points[15] == (2.945, 5.5, (3.0, 3.0), True)
     assert points[5][3] is False
 
 

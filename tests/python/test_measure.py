@@ -152,6 +152,56 @@ def test_worse_sideband_is_reported(worse):
     assert result.slope == pytest.approx(3.0, abs=0.01)
 
 
+@pytest.mark.parametrize("steep", ["lower", "upper"])
+def test_one_invalid_sideband_makes_the_code_invalid(steep):
+    # Both IM3 products start at one level; one grows by 3 dB/dB and the
+    # other by 3.57, which is how code 15 measured at tt. The better-looking
+    # sideband's slope alone must not pass the code.
+    time = uniform_time()
+    waves = []
+    for step_db in (0.0, 5.0):
+        scale = 10 ** (step_db / 20)
+        fast = 10 ** (3.57 * step_db / 20)
+        slow = scale**3
+        im3 = (fast, slow) if steep == "lower" else (slow, fast)
+        parts = {
+            F1: (0.2 * scale, 0.0),
+            F2: (0.2 * scale, 1.0),
+            LOWER: (1e-4 * im3[0], 0.5),
+            UPPER: (1e-4 * im3[1], -0.5),
+        }
+        waves.append(measure.two_tone_levels(Waveform(time, tones(time, parts))))
+    result = measure.intercept(-35.0, waves[0], -30.0, waves[1])
+
+    index = 0 if steep == "lower" else 1
+    assert result.sideband == steep
+    assert result.sideband_slope[index] == pytest.approx(3.57, abs=0.01)
+    assert result.sideband_slope[1 - index] == pytest.approx(3.0, abs=0.01)
+    assert result.slope == pytest.approx(3.57, abs=0.01)
+    assert result.outer_slope == pytest.approx(3.57, abs=0.01)
+    assert not result.valid
+
+
+def test_worse_sideband_valid_other_invalid():
+    # the worse sideband passes and the better one does not: still invalid
+    low = ToneLevels(fund_dbm=(-20.0, -20.0), im3_dbm=(-80.0, -78.0))
+    high = ToneLevels(fund_dbm=(-15.0, -15.0), im3_dbm=(-62.0, -63.0))
+    result = measure.intercept(-35.0, low, -30.0, high)
+    assert result.sideband == "upper"
+    assert result.slope == pytest.approx(3.0)
+    assert result.sideband_slope[0] == pytest.approx(3.6)
+    assert not result.valid
+    assert result.outer_slope == pytest.approx(3.6)
+
+
+def test_both_sidebands_valid():
+    low = ToneLevels(fund_dbm=(-20.0, -20.0), im3_dbm=(-80.0, -78.0))
+    high = ToneLevels(fund_dbm=(-15.0, -15.0), im3_dbm=(-66.0, -63.0))
+    result = measure.intercept(-35.0, low, -30.0, high)
+    assert result.sideband_slope == pytest.approx((2.8, 3.0))
+    assert result.valid
+
+
 def test_sideband_pairs_with_adjacent_tone():
     low = ToneLevels(fund_dbm=(-20.0, -26.0), im3_dbm=(-80.0, -80.0))
     high = ToneLevels(fund_dbm=(-15.0, -21.0), im3_dbm=(-65.0, -65.0))

@@ -56,3 +56,41 @@ def test_unclosed_subcircuit_fails():
 def test_transistor_outside_subcircuit_fails():
     with pytest.raises(merge.NetlistError):
         merge.rewrite("X0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=1 ps=1 w=1 l=0.15\n", "test")
+
+
+STACKS = """\
+* test cell with cascoded units
+.subckt cell out bias vdd
+X0 mid1 bias vdd vdd sky130_fd_pr__pfet_01v8 ad=2 pd=16 as=4 ps=32 w=16 l=4
+X1 out bias mid1 vdd sky130_fd_pr__pfet_01v8 ad=4 pd=32 as=2 ps=16 w=16 l=4
+X2 mid2 bias vdd vdd sky130_fd_pr__pfet_01v8 ad=2 pd=16 as=4 ps=32 w=16 l=4
+X3 out bias mid2 vdd sky130_fd_pr__pfet_01v8 ad=4 pd=32 as=2 ps=16 w=16 l=4
+X4 mid3 vdd vdd vdd sky130_fd_pr__pfet_01v8 ad=2 pd=16 as=4 ps=32 w=16 l=4
+X5 out bias mid3 vdd sky130_fd_pr__pfet_01v8 ad=4 pd=32 as=2 ps=16 w=16 l=4
+C0 mid1 vdd 1f
+C1 mid2 vdd 2f
+C2 mid1 mid2 5f
+C3 mid3 out 1f
+.ends cell
+"""
+
+
+def test_unit_stacks_join_on_their_middle_node():
+    text = merge.rewrite(STACKS, "test")
+    merged = devices(text)
+    # units 1 and 2 are the same stack; unit 3 has another gate and stays apart
+    assert sorted(line[0:5] + [line[-1]] for line in merged if line[-1] == "m=2") == [
+        ["XF0", "mid1", "bias", "vdd", "vdd", "m=2"], ["XF1", "mid1", "bias", "out", "vdd", "m=2"]]
+    assert any(line[1:5] == ["mid3", "vdd", "vdd", "vdd"] for line in merged)
+    assert "mid2" not in text
+    # the joined node keeps both capacitances to vdd, and the one between them is gone
+    capacitors = [line.split() for line in text.splitlines() if line.startswith("C")]
+    assert ["C0", "mid1", "vdd"] in [line[:3] for line in capacitors]
+    assert float(next(line[3] for line in capacitors if line[0] == "C0")) == pytest.approx(3e-15)
+    assert not any(line[1] == line[2] for line in capacitors)
+    assert "C3 mid3 out 1f" in text
+
+
+def test_stack_node_used_by_another_element_fails():
+    with pytest.raises(merge.NetlistError, match="stack node"):
+        merge.rewrite(STACKS.replace("C3 mid3 out 1f", "C3 mid3 out 1f\nR0 mid2 vdd 1k"), "test")

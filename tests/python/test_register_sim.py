@@ -4,7 +4,9 @@ import pytest
 
 from thetalin import register_sim
 from thetalin.register_sim import (
-    Frame, LatchPulse, Outputs, RegisterSimError, Reset, SetTestEnable, frame_bits)
+    Frame, LatchPulse, Outputs, RegisterSimError, Reset, SetTestEnable)
+from thetalin.frame import FrameError
+from thetalin.frame import bits as frame_bits
 
 RESET_OUTPUTS = Outputs(trim=16, ven=0, ien=0)
 
@@ -21,10 +23,10 @@ def run(operations, build_dir):
 
 
 def test_frame_bits_msb_first():
-    assert frame_bits(1) == [0, 0, 0, 0, 0, 0, 0, 1]
-    assert frame_bits(16, select=2) == [0, 1, 0, 1, 0, 0, 0, 0]
+    assert frame_bits(1) == (0, 0, 0, 0, 0, 0, 0, 1)
+    assert frame_bits(16, sel=2) == (0, 1, 0, 1, 0, 0, 0, 0)
     assert frame_bits(0, reserved=1)[0] == 1
-    with pytest.raises(ValueError):
+    with pytest.raises(FrameError):
         frame_bits(32)
 
 
@@ -44,8 +46,8 @@ def test_good_frame_loads(build_dir):
 
 @pytest.mark.parametrize("bits", [
     frame_bits(5)[1:],
-    [0] + frame_bits(5),
-    frame_bits(5) + [0],
+    (0,) + frame_bits(5),
+    frame_bits(5) + (0,),
     frame_bits(5, reserved=1),
 ], ids=["7 bits", "9 bits, leading pad", "9 bits, trailing pad", "bit 7 set"])
 def test_bad_frame_changes_nothing(build_dir, bits):
@@ -62,8 +64,8 @@ def test_lone_latch_changes_nothing(build_dir):
 
 
 def test_slipped_current_frame_keeps_current_reading(build_dir):
-    current = frame_bits(8, select=2)
-    outputs = run([Reset(), SetTestEnable(True), Frame(current), Frame([0] + current),
+    current = frame_bits(8, sel=2)
+    outputs = run([Reset(), SetTestEnable(True), Frame(current), Frame((0,) + current),
                    Frame(current[1:])], build_dir)
     assert outputs[2:] == [Outputs(8, 0, 1)] * 3
 

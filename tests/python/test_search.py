@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from thetalin import measure, search
+from thetalin import frame, measure, search
 from thetalin.measure import MeasurementError, ToneLevels, Waveform
 from thetalin.search import CODES, Instrument, NoValidCode, SearchError
 
@@ -41,7 +41,7 @@ class FakeBench(Instrument):
         self.forced = False
 
     def two_tone(self, pin_dbm):
-        assert self.sel == search.SEL_OFF and not self.forced
+        assert self.sel == frame.SEL_OFF and not self.forced
         self.measured.append((self.code, pin_dbm))
         iip3, slope, gain = self.table[self.code]
         fund = pin_dbm + gain
@@ -59,7 +59,7 @@ class FakeBench(Instrument):
         for code in range(CODES):
             levels = []
             for pin in (LOW, HIGH):
-                self.write_frame(search.frame_bits(0, code))
+                self.write_frame(frame.bits(code))
                 self.release_force()
                 levels.append(measure.levels_of(self.two_tone(pin)))
             result[code] = measure.intercept(LOW, levels[0], HIGH, levels[1])
@@ -90,16 +90,7 @@ def check_common(result, bench):
     assert len(bench.measured) == len(set(bench.measured)), "a measurement was repeated"
 
 
-# Register frame
-
-def test_frame_bits():
-    assert search.frame_bits(0, 0b10110) == (0, 0, 0, 1, 0, 1, 1, 0)
-    assert search.frame_bits(2, 31) == (0, 1, 0, 1, 1, 1, 1, 1)
-    assert search.frame_bits(1, 0) == (0, 0, 1, 0, 0, 0, 0, 0)
-    for sel, code in [(3, 0), (0, 32), (0, -1)]:
-        with pytest.raises(ValueError):
-            search.frame_bits(sel, code)
-
+# Register frames
 
 def test_frames_keep_sel_off_and_release_force():
     bench = FakeBench(peaked(12))
@@ -237,7 +228,7 @@ class PolynomialBench(FakeBench):
         return 8.0 + 0.05 * self.code, -100.0 * (self.code - 17.3), 2.0e5
 
     def two_tone(self, pin_dbm):
-        assert self.sel == search.SEL_OFF and not self.forced
+        assert self.sel == frame.SEL_OFF and not self.forced
         self.measured.append((self.code, pin_dbm))
         a1, a3, a5 = self.coefficients()
         amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
@@ -262,7 +253,7 @@ def test_polynomial_bench_through_waveforms():
 def _low_levels(bench):
     levels = []
     for code in range(CODES):
-        bench.write_frame(search.frame_bits(0, code))
+        bench.write_frame(frame.bits(code))
         bench.release_force()
         levels.append(measure.levels_of(bench.two_tone(LOW)))
     return levels
@@ -270,11 +261,28 @@ def _low_levels(bench):
 
 # Best of all codes
 
+def point(iip3, lower_slope=3.0, upper_slope=None, margin=0.5):
+    """An intercept whose upper sideband is the worse one by margin dB."""
+    upper_slope = lower_slope if upper_slope is None else upper_slope
+    return measure.Intercept(iip3_dbm=iip3, slope=upper_slope, sideband="upper",
+                             sideband_iip3_dbm=(iip3 + margin, iip3),
+                             sideband_slope=(lower_slope, upper_slope))
+
+
 def test_best_of_all_skips_invalid_slopes():
-    curve = [(-10.0 - abs(code - 8), 3.0) for code in range(CODES)]
-    curve[8] = (0.0, 1.0)
-    curve[7] = (-8.0, 3.6)
-    assert search.best_of_all(curve) == (9, -11.0, 3.0)
+    curve = [point(-10.0 - abs(code - 8)) for code in range(CODES)]
+    curve[8] = point(0.0, 1.0)
+    curve[7] = point(-8.0, 3.6)
+    code, iip3, slope = search.best_of_all(curve)
+    assert (code, iip3, slope) == (9, -11.0, 3.0)
+
+
+@pytest.mark.parametrize("lower, upper", [(3.0, 3.57), (3.57, 3.0), (2.4, 3.0), (3.0, 2.4)])
+def test_best_of_all_needs_both_sidebands_valid(lower, upper):
+    # the best code has one valid and one invalid sideband, in either order
+    curve = [point(-10.0 - abs(code - 8)) for code in range(CODES)]
+    curve[8] = point(2.0, lower, upper)
+    assert search.best_of_all(curve)[0] in (7, 9)
 
 
 def test_best_of_all_accepts_intercepts():
@@ -285,21 +293,26 @@ def test_best_of_all_accepts_intercepts():
 
 
 def test_best_of_all_needs_every_code():
-    curve = {code: (-10.0, 3.0) for code in range(CODES - 1)}
+    curve = {code: point(-10.0) for code in range(CODES - 1)}
     with pytest.raises(SearchError, match="missing"):
         search.best_of_all(curve)
 
 
 def test_best_of_all_without_valid_code():
     with pytest.raises(NoValidCode):
-        search.best_of_all([(-10.0, 2.0)] * CODES)
+        search.best_of_all([point(-10.0, 2.0)] * CODES)
 
 
 def test_best_of_all_rejects_nan():
-    curve = [(-10.0, 3.0)] * CODES
-    curve[4] = (math.nan, 3.0)
+    curve = [point(-10.0)] * CODES
+    curve[4] = point(math.nan)
     with pytest.raises(SearchError, match="non-finite"):
         search.best_of_all(curve)
+
+
+def test_best_of_all_rejects_bare_pairs():
+    with pytest.raises(SearchError, match="not an Intercept"):
+        search.best_of_all([(-10.0, 3.0)] * CODES)
 
 
 # Points measured side by side
@@ -332,7 +345,7 @@ def test_batch_results_follow_the_requests():
     levels = session.measure_many(points)
     expected = [FakeBench(table) for _ in points]
     for (code, pin), got, fresh in zip(points, levels, expected):
-        fresh.write_frame(search.frame_bits(0, code))
+        fresh.write_frame(frame.bits(code))
         fresh.release_force()
         assert got == measure.levels_of(fresh.two_tone(pin))
     assert session.codes == [12, 3]
@@ -369,3 +382,22 @@ def test_broad_invalid_plateau_still_gives_a_valid_code(start, stop):
     check_common(result, bench)
     best_code, best_iip3, _ = search.best_of_all(bench.curve())
     assert result.iip3_dbm >= best_iip3 - 1.0
+
+
+def test_step_in_starts_from_the_higher_valid_side():
+    """Codes 12 to 15 around the peak have an invalid slope on a sideband.
+
+    The budget reaches one side only, so the step in begins beside the valid
+    code with the higher IIP3 (the tt iip3 bench, extracted, wrote code 17
+    when the step in began from code 7 and ran out before code 16).
+    """
+    table = peaked(14)
+    for code in range(12, 16):
+        iip3, _, gain = table[code]
+        table[code] = (iip3, 3.6, gain)
+    bench = FakeBench(table)
+    result = search.trim(bench)
+    check_common(result, bench)
+    best_code, best_iip3, _ = search.best_of_all(bench.curve())
+    assert best_code == 16
+    assert result.code == best_code
