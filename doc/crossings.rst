@@ -13,9 +13,10 @@ adds two corners to the project's configuration::
 The slow, cold and low-supply crossing (ss, -20 C, 1.62 V) is the signoff
 ss_cold corner itself, so its figures come from the same benches.
 
-All runs below are on the final sizes, with lna_core, lna_replica and
-lna_dac simulated from their extracted layouts. The small-signal and
-test-pin figures are the worst of -20, 27 and 85 C and of all 32 codes.
+All runs below are on the design with Ls of 0.75 nH and Lg of 6.8 nH, with
+lna_core, lna_replica and lna_dac simulated from their extracted layouts.
+The small-signal and test-pin figures are the worst of -20, 27 and 85 C and
+of all 32 codes.
 
 .. list-table::
    :header-rows: 1
@@ -26,19 +27,19 @@ test-pin figures are the worst of -20, 27 and 85 C and of all 32 codes.
      - ff, 85 C, 1.98 V, high RC
      - Limit
    * - Gain, worst code (dB)
-     - 11.91
-     - 11.81
-     - 14.14
+     - 12.11
+     - 12.04
+     - 14.37
      - at least 10
    * - Noise figure, worst code (dB)
-     - 4.12
-     - 3.93
-     - 3.58
+     - 4.02
+     - 3.81
+     - 3.48
      - at most 4.5
    * - S11 (dB)
-     - -12.1
-     - -12.8
-     - -12.9
+     - -12.6
+     - -13.9
+     - -14.1
      - at most -7
    * - Stability, mu
      - 1.030
@@ -46,50 +47,59 @@ test-pin figures are the worst of -20, 27 and 85 C and of all 32 codes.
      - 1.029
      - at least 1
    * - Test-pin error (%)
+     - 2.08
+     - 0.85
      - 2.06
-     - 1.03
-     - 2.03
      - at most 5
    * - Stack top at code 31 (V)
-     - 1.02
+     - 1.01
      - 0.84
      - 0.85
      - at most 1.25
    * - Core current at codes 0 and 31 (mA)
      - 1.93 and 3.83
-     - 2.05 and 3.89
-     - 2.15 and 4.23
+     - 2.05 and 3.90
+     - 2.15 and 4.24
      - 1.8 to 2.2 and 3.6 to 4.4
    * - Trimmed code
-     - 18
-     - 12
-     - 9
+     - 21
+     - 15
+     - 8
      - 1 to 30
    * - IIP3 at the trimmed code (dBm)
-     - 2.53
-     - 0.54
-     - 8.50
+     - 2.15
+     - 1.73
+     - 7.53
      - at least -12
-   * - IM3 slope (dB/dB)
-     - 3.14
-     - 2.70
-     - 3.29
+   * - IM3 slopes, lower / upper sideband (dB/dB)
+     - 3.08 / 2.97
+     - 2.61 / 2.56
+     - 2.71 / 3.26
      - 2.5 to 3.5
 
 Every block keeps working at the crossings and every row holds. The fast,
-hot, low-supply crossing first stopped the production search: its IM3 at
--35 dBm stayed within 0.5 dB from code 18 to 25 with slopes of 1.7 to 2.4,
-and the search spent its ten codes on that plateau without a valid one
-(no code written). The search now widens past an invalid edge to a code it
-has already bracketed before it steps one code out, and then steps back in
-from the valid code it finds. The rerun wrote code 12. A pytest case with
-such a plateau keeps this in the test suite.
+hot, low-supply crossing is where the production search has the least room.
+On the design with Ls of 0.8 nH its IM3 at -35 dBm stayed within 0.5 dB from
+code 18 to 25 with slopes of 1.7 to 2.4, and the search first spent its ten
+codes on that plateau without a valid one. The search now widens past an
+invalid edge to a code it has already bracketed before it steps one code
+out, and steps back in from a valid code it finds before it widens further.
+
+On the present design every code from 16 to 31 that was measured there has
+a slope under 2.5 on at least one sideband (codes 16 to 23, 25 and 28 to
+31), while the valid IIP3 rises up to code 15. The search first wrote code
+12 at 0.07 dBm, after it had spent codes 29 to 31 widening upward. With the
+step in moved ahead of that widening it measured 12, 20, 25, 28, 23, 22, 21,
+13, 14 and 15 and wrote code 15 at 1.73 dBm, the best valid code of those
+measured (iip3 bench, and a run of the code sweep on codes 13 to 19 at the
+same corner). A pytest case with such a plateau keeps this in the test
+suite.
 
 The fast, hot, high-resistance case is where the off mixer switch comes
-closest to threshold. At code 9, two tones of -30 dBm give -8.6 dBm per tone at
-rf_out, about 0.24 V peak for the pair, over the 0.18 V that the plan's 14 dB
-gain ceiling was set for. The IM3 slope stays at 3.29 and the IIP3 at
-8.50 dBm, so this run shows no cost from the switch.
+closest to threshold. At code 8, two tones of -30 dBm give -8.45 dBm per
+tone at rf_out, about 0.24 V peak for the pair, over the 0.18 V that the
+plan's 14 dB gain ceiling was set for. The IM3 slopes stay at 2.71 and 3.26
+and the IIP3 at 7.53 dBm, so this run shows no cost from the switch.
 
 The crossing configuration also has an `ends` bench, which measures the
 two-power IIP3 at codes 0 and 31 on the sign-off netlist of a corner. It
@@ -104,19 +114,19 @@ shows how far the trimmed code stands above both ends of the range.
      - Code 31 (dBm)
      - Run
    * - tt
-     - 15, 5.68
-     - -4.68
-     - +1.00
+     - 16, 4.99
+     - -5.10
+     - +0.99
      - code sweep (`make code-sweep`)
    * - ss_cold
-     - 18, 2.53
-     - -5.89
-     - +1.12
+     - 21, 2.15
+     - -6.31
+     - +1.22
      - ends bench
    * - ff_hot
-     - 19, 2.22
-     - -4.01
-     - +0.25
+     - 18, 2.90
+     - -4.35
+     - +0.21
      - ends bench
 
 The ss, 1.62 V column comes from `signoff sim signoff/thetalin.toml` on the

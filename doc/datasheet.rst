@@ -4,21 +4,21 @@ thetalin 2.44 GHz low-noise amplifier
 thetalin is the low-noise amplifier of a Bluetooth Low Energy receiver on
 SKY130. It takes the antenna at 50 ohm and drives the input of a
 current-mode passive mixer. The core is an inductively degenerated cascode:
-an nfet_01v8_lvt common-source device (M1, 400/0.15 um) with Ls of 0.8 nH in
-its source and Lg of 7.27 nH in its gate, under a native nfet_03v3_nvt
+an nfet_01v8_lvt common-source device (M1, 400/0.15 um) with Ls of 0.75 nH
+in its source and Lg of 6.8 nH in its gate, under a native nfet_03v3_nvt
 cascode whose gate is held near ground at 2.44 GHz by a 10 pF bypass. The
 load is Ld (5.6 nH) to vdd, and Cout couples the drain to rf_out.
 
 The gate bias comes from a 1:20 replica of the core (M1r under M2r), fed by
 a 5-bit current DAC from the 20 uA reference, and reaches the gate of M1
-through RB (7.5 kohm). The core therefore runs at about 20 times the replica
+through RB (9.5 kohm). The core therefore runs at about 20 times the replica
 current, from 2.01 mA at code 0 to 3.97 mA at code 31 at tt (testpin bench,
 tt, extracted). The two-tone IIP3 of the core has one maximum over bias
 current (`make map-design_extracted`, tt, extracted). At tt the code sweep
-puts the best valid code at 15 with +5.5 dBm, 10.2 dB above code 0 and
-4.5 dB above code 31 (`make code-sweep`, tt, extracted). The maximum moves
-with process, and the production search writes code 15 at tt, 18 at
-ss_cold and 19 at ff_hot (iip3 bench, extracted). Each part is therefore
+puts the best valid code at 16 with +4.99 dBm, 10.1 dB above code 0 and
+4.0 dB above code 31 (`make code-sweep`, tt, extracted). The maximum moves
+with process, and the production search writes code 16 at tt, 21 at
+ss_cold and 18 at ff_hot (iip3 bench, extracted). Each part is therefore
 trimmed to the code with the highest measured IIP3, over a three-wire test
 register. The same register routes the replica gate voltage or a twentieth
 of the core current to an analog test pin.
@@ -129,7 +129,7 @@ latch, and the gain is taken over a coherent 100 ns window from 1.8 us. The
 bench samples trim4 at 200 ns, where the reset code holds it high, and
 withholds the gain unless the settled core current is within 20% of the
 2.07 mA of code 1, because every code would meet the gain row on its own.
-The gain was 13.19 dB at tt and 12.84 dB at ff_hot, and the core current
+The gain was 13.43 dB at tt and 13.08 dB at ff_hot, and the core current
 read back was 1.99 to 2.19 mA over the corners (chip bench, every corner,
 extracted).
 
@@ -139,33 +139,38 @@ Production trim
 The tester trims each part at 27 C with two tones at 2.430 and 2.450 GHz
 from a 50 ohm source and reads the IM3 products at 2.410 and 2.470 GHz. The
 IIP3 of a code is taken from the worse sideband, and every frame of the
-search is written with sel 0 and the test pin released. The procedure is:
+search is written with sel 0 and the test pin released. A code counts only
+where the IM3 slopes of both sidebands lie within 2.5 to 3.5. The procedure is:
 
 #. Reset the part, which sets code 16 and sel 0.
 #. Bracket the peak at -35 dBm per tone with a Fibonacci search over the 32
    codes, scoring each code by its single-power IIP3, in at most 6 codes.
-#. Measure -35 and -30 dBm at the best code and its two neighbours. The
-   IIP3 is the mean of the two single-power figures, and the IM3 slope is
-   the rise of IM3 between the two powers over 5 dB.
-#. Keep only codes whose IM3 slope lies within 2.5 to 3.5. If an end code
-   is outside, widen past it (to a code already bracketed if there is one,
-   otherwise one code further out), then step back in from the valid code
-   found that way.
+#. Measure -35 and -30 dBm at the best code and its two neighbours. Each
+   sideband's IIP3 is where its 1:1 and 3:1 lines through the two powers
+   cross, and its IM3 slope is the rise of IM3 between the two powers over
+   5 dB. The code's IIP3 is the worse sideband's.
+#. Keep only codes whose slopes on both sidebands lie within 2.5 to 3.5. If
+   an end code is outside, widen past it (to a code already bracketed if
+   either side has one, otherwise one code further out), and step back in
+   from each valid code found that way, the one with the higher IIP3 first,
+   before widening further.
 #. Stop at 10 codes in all, and write the valid code with the highest IIP3.
    A part with no valid code fails the trim.
 
 The slope test is needed because the code with the least IM3 at one power
 can sit where the fifth-order term cancels the third, with a slope of 0.1
-to 1.3 (design review, case R3). At the fast, hot, low-supply crossing the
-IM3 at -35 dBm stayed within 0.5 dB from code 18 to 25 with slopes of 1.7
-to 2.4, and the widening step still found and wrote code 12 there (crossing
-run, iip3 bench at ff, 85 C, 1.62 V, low RC, extracted).
+to 1.3 (design review, case R3). At the fast, hot, low-supply crossing
+every measured code from 16 to 31 had a slope under 2.5 on at least one
+sideband, and the search wrote code 15 at 1.73 dBm, the best valid code of
+those measured there (crossing run, iip3 bench at ff, 85 C, 1.62 V, low RC,
+extracted).
 
 On the simulated tester each frame passes through the register RTL in
 Icarus and sets the DAC inputs of an ngspice two-tone run, and the levels
 come from a coherent 100 ns window after 20 ns of settling. At tt the
-search measured 10 codes and wrote code 15, at 5.68 dBm with a slope of
-3.21 (iip3 bench, tt, extracted).
+search measured 10 codes and wrote code 16, at 4.99 dBm with slopes of
+3.49 and 3.26 on the lower and upper sidebands (iip3 bench, tt,
+extracted).
 
 Behavioural model
 -----------------
@@ -180,8 +185,9 @@ code from DC sweeps of the extracted core about that code's bias point, and
 take its capacitances, their slopes with vgs and its drain noise from .ac and
 .noise runs of the same core. The DAC becomes its output current and
 admittance at the code, while the replica, the test multiplexer and the
-passives stay as they are. One two-tone run then takes about 4 s against
-64 to 72 s on transistors (model bench, every corner).
+passives stay as they are. One two-tone run then took 7 to 10 s against
+about 35 s on transistors (model bench, every corner, wall time beside the
+other benches of the sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -195,75 +201,76 @@ passives stay as they are. One two-tone run then takes about 4 s against
      - NF, transistors / model (dB)
    * - tt
      - 0
-     - -4.73
-     - -5.37
-     - 13.08 / 12.91
-     - -21.31 / -22.01
-     - 3.09 / 3.28
+     - -5.10
+     - -5.75
+     - 13.32 / 13.14
+     - -22.65 / -22.22
+     - 2.99 / 3.17
    * - tt
      - 15
-     - 5.68
-     - 5.89
-     - 14.70 / 14.53
-     - -15.85 / -16.08
-     - 2.53 / 2.72
+     - 5.25
+     - 4.19
+     - 14.97 / 14.79
+     - -17.20 / -17.18
+     - 2.42 / 2.60
    * - tt
      - 31
-     - 0.93
-     - 2.06
-     - 15.59 / 15.43
-     - -13.33 / -13.46
-     - 2.25 / 2.42
+     - 0.99
+     - 2.31
+     - 15.88 / 15.71
+     - -14.28 / -14.28
+     - 2.14 / 2.30
    * - ss_cold
      - 0
-     - -5.89
-     - -6.36
-     - 13.34 / 13.17
-     - -18.62 / -19.09
+     - -6.31
+     - -6.78
+     - 13.57 / 13.41
+     - -19.35 / -19.28
+     - 2.48 / 2.65
+   * - ss_cold
+     - 15
+     - 1.25
+     - 0.60
+     - 15.17 / 15.01
+     - -15.08 / -15.17
+     - 2.02 / 2.18
+   * - ss_cold
+     - 31
+     - 1.22
+     - 2.57
+     - 16.04 / 15.91
+     - -12.72 / -12.80
+     - 1.79 / 1.92
+   * - ff_hot
+     - 0
+     - -4.35
+     - -4.98
+     - 12.96 / 12.76
+     - -27.26 / -25.83
+     - 3.61 / 3.79
+   * - ff_hot
+     - 15
+     - 4.68
+     - 4.22
+     - 14.70 / 14.48
+     - -20.38 / -20.07
+     - 2.93 / 3.11
+   * - ff_hot
+     - 31
+     - 0.21
+     - 1.09
+     - 15.66 / 15.45
+     - -16.47 / -16.29
      - 2.58 / 2.76
-   * - ss_cold
-     - 15
-     - 2.08
-     - 1.65
-     - 14.90 / 14.75
-     - -14.26 / -14.53
-     - 2.11 / 2.28
-   * - ss_cold
-     - 31
-     - 1.12
-     - 2.34
-     - 15.76 / 15.63
-     - -12.10 / -12.30
-     - 1.88 / 2.02
-   * - ff_hot
-     - 0
-     - -4.01
-     - -4.64
-     - 12.72 / 12.52
-     - -24.96 / -25.81
-     - 3.72 / 3.91
-   * - ff_hot
-     - 15
-     - 4.02
-     - 4.15
-     - 14.42 / 14.21
-     - -17.92 / -18.00
-     - 3.05 / 3.24
-   * - ff_hot
-     - 31
-     - 0.25
-     - 1.02
-     - 15.36 / 15.16
-     - -14.91 / -14.91
-     - 2.71 / 2.89
 
 Gain, S11 and NF are at 2.44 GHz at the corner's own temperature, from the
 model bench (extracted blocks for the transistors). The model is within
 1.5 dB at the three codes, but its peak is not where the transistors' is.
-At tt its best code is 18 at +8.1 dBm (trim bench), while the transistors'
-code sweep peaks at code 14 (+5.77 dBm, with an IM3 slope outside the valid
-range) and has its best valid code at 15 (+5.54 dBm) (`make code-sweep`), so
-a code trimmed on the model would be about three codes high on silicon. The model serves the trim row, which
+At tt its curve has one maximum, at code 19 (+7.90 dBm, with IM3 slopes
+outside the valid range), and its best valid code is 22 (+5.15 dBm, trim
+bench), while the transistors' code sweep peaks at code 15 (+5.25 dBm, also
+outside) and has its best valid code at 16 (+4.99 dBm) (`make code-sweep`),
+so a code trimmed on the model would be about four codes high on silicon. The model serves the trim row, which
 judges the search against the model's own best code, and the datasheet's
 code sweep. It does not replace the transistor search of the iip3 bench.
 
@@ -287,7 +294,7 @@ forces atest at vdd and measures the current into the pin. The force sits
 at vdd because the copy's drain must match the core drain, which Ld holds
 at vdd. At a force of 1.2 V the drain voltage of M1 moves the reading by
 2 to 10% (design review, case R2). Twenty times the copy current came
-within 0.49% of the core current at tt and within 2.06% at every corner and
+within 0.59% of the core current at tt and within 2.08% at every corner and
 temperature (testpin bench, extracted).
 
 Before any change of test mode the tester writes sel 0 and releases its
@@ -321,27 +328,27 @@ yet.
      - Limit
      - Run
    * - Gain, source EMF to rf_out, 2.44 GHz, worst code (dB)
-     - 13.08
-     - 11.91 (ss, 85 C)
-     - 13.68
+     - 13.32
+     - 12.11 (ss, 85 C)
+     - 13.94
      - at least 10
      - ac bench, every corner
-   * - Gain at the trimmed code 15 (dB)
-     - 14.7
+   * - Gain at the trimmed code 16 (dB)
+     - 15.05
      - not recorded
      - not recorded
      - at most 14 (plan, open)
      - ac bench, tt
    * - Noise figure, 2.44 GHz, worst code (dB)
-     - 3.09
-     - 2.37
-     - 4.12 (ss, 85 C)
-     - at most 4.5 (3.0 stretch, missed)
+     - 2.99
+     - 2.26
+     - 4.02 (ss, 85 C)
+     - at most 4.5 (3.0 stretch, met at tt)
      - ac bench, every corner
    * - S11, 2.40 to 2.48 GHz, worst code (dB)
-     - -13.2
-     - -14.5
-     - -12.1 (ss, -20 C)
+     - -14.2
+     - -16.3
+     - -12.6 (ss, -20 C)
      - at most -7
      - ac bench, every corner
    * - Stability, mu over 0.1 to 20 GHz
@@ -351,51 +358,51 @@ yet.
      - at least 1
      - stab bench, every corner
    * - Trimmed code
-     - 15
-     - 15 (tt)
-     - 19 (ff_hot)
+     - 16
+     - 16 (tt)
+     - 21 (ss_cold)
      - 1 to 30
-     - iip3 bench, tt, ss_cold (18), ff_hot
+     - iip3 bench, tt, ss_cold, ff_hot (18)
    * - IIP3 at the trimmed code (dBm)
-     - 5.68
-     - 2.22 (ff_hot)
-     - 5.68 (tt)
+     - 4.99
+     - 2.15 (ss_cold)
+     - 4.99 (tt)
      - at least -12, -10 at tt (-5 stretch)
-     - iip3 bench, tt, ss_cold (2.53), ff_hot
-   * - IM3 slope at the trimmed code (dB/dB)
-     - 3.21
-     - 2.69 (ff_hot)
-     - 3.21 (tt)
-     - 2.5 to 3.5
-     - iip3 bench, tt, ss_cold (3.14), ff_hot
+     - iip3 bench, tt, ss_cold, ff_hot (2.90)
+   * - IM3 slopes at the trimmed code, lower / upper sideband (dB/dB)
+     - 3.49 / 3.26
+     - 2.54 / 2.60 (ff_hot)
+     - 3.49 / 3.26 (tt)
+     - 2.5 to 3.5, both
+     - iip3 bench, tt, ss_cold (3.08 / 2.97), ff_hot
    * - Supply power at the trimmed code (mW)
-     - 5.83
+     - 5.96
      - tt only
      - tt only
      - at most 12, at tt
      - iip3 bench, tt
    * - IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm)
-     - 0.61 (worse end)
-     - 0.61 (tt, -20 C)
-     - 1.88
+     - 0.33 (-20 C end)
+     - 0.33 (tt, -20 C)
+     - 1.47 (ss_cold, -20 C)
      - at least -12
      - iip3held bench, every corner
-   * - IM3 slope of the held code at the worse end (dB/dB)
-     - 2.85 (-20 C)
-     - 2.84 (ff_hot)
-     - 2.85
+   * - IM3 slope of the held code at the end that sets its figure, sideband farthest from 3 (dB/dB)
+     - 2.88 (-20 C)
+     - 2.69 (ff_hot, 85 C)
+     - 2.90 (ss_cold, -20 C)
      - 2.5 to 3.5
      - iip3held bench, every corner
    * - Test-pin error, 20 times the copy against the core (%)
-     - 0.49
-     - 0.17
-     - 2.06 (ss, 85 C)
+     - 0.59
+     - 0.10
+     - 2.08 (ss, 85 C)
      - at most 5
      - testpin bench, every corner
    * - Test-pin error, sigma of 20 mismatch samples (%)
-     - 2.78
-     - not recorded
-     - 2.98 (ss)
+     - 2.96
+     - 2.34 (ff)
+     - 3.58 (ss)
      - reported
      - testpin bench, every corner
    * - Core current at code 0 (mA)
@@ -411,33 +418,33 @@ yet.
      - 3.6 to 4.4
      - testpin bench, every corner
    * - Smallest step between codes, 20 mismatch samples (uA)
-     - 58.4
-     - 56.3 (ss)
-     - 68.0
+     - 58.8
+     - 56.4 (ss)
+     - 67.5
      - at least 1
      - testpin bench, every corner
    * - Replica stack top at code 31 (V)
-     - not recorded
+     - 0.88
      - 0.73
-     - 1.02 (ss, -20 C, 1.62 V)
+     - 1.01 (ss, -20 C, 1.62 V)
      - at most 1.25
      - testpin bench, every corner
    * - Whole circuit, code 1 over the serial port, gain (dB)
-     - 13.19
-     - 12.84 (ff_hot)
-     - 13.43 (ss_cold)
+     - 13.43
+     - 13.08 (ff_hot)
+     - 13.67 (ss_cold)
      - at least 10
      - chip bench, every corner
    * - Model IIP3 against transistors, worst of codes 0, 15 and 31 (dB)
-     - 1.12
-     - 0.78 (ff_hot)
-     - 1.22 (ss_cold)
+     - 1.31
+     - 0.88 (ff_hot)
+     - 1.36 (ss_cold)
      - at most 1.5
      - model bench, every corner
    * - IIP3 at the procedure's code below the best of all 32 codes, model (dB)
      - 0
      - 0 (tt)
-     - 0.45 (ff_hot)
+     - 0.016 (ss_cold)
      - at most 1.0
      - trim bench, every corner
    * - Register routing violations after the stock flow
@@ -461,8 +468,8 @@ yet.
 
 The gain at the trimmed code is over the 14 dB that the plan set to hold the
 swing at the off mixer switch. At the fast, hot, high-resistance crossing
-the swing came to about 0.24 V peak at code 9 with an IM3 slope of 3.29 and
-8.50 dBm, so that run showed no IIP3 cost (crossing run, iip3 bench,
+the swing came to about 0.24 V peak at code 8 with IM3 slopes of 2.71 and
+3.26 and 7.53 dBm, so that run showed no IIP3 cost (crossing run, iip3 bench,
 extracted). The row stays open.
 
 Curves at tt
@@ -492,57 +499,59 @@ each, as the iip3 bench does.
      - S11, worst over 2.40 to 2.48 GHz (dB)
      - Gain peak
    * - 0
-     - 13.08
-     - 12.65 to 13.49
-     - 3.09
-     - -20.5
-     - 15.34 dB at 2.08 GHz
+     - 13.32
+     - 12.90 to 13.71
+     - 2.99
+     - -20.8
+     - 15.46 dB at 2.10 GHz
    * - 15
-     - 14.70
-     - 14.29 to 15.10
-     - 2.53
-     - -15.6
-     - 17.08 dB at 2.06 GHz
+     - 14.97
+     - 14.57 to 15.36
+     - 2.42
+     - -16.9
+     - 17.25 dB at 2.08 GHz
    * - 31
-     - 15.59
-     - 15.19 to 15.98
-     - 2.25
-     - -13.2
-     - 18.08 dB at 2.04 GHz
+     - 15.88
+     - 15.49 to 16.26
+     - 2.14
+     - -14.2
+     - 18.28 dB at 2.06 GHz
 
-The gain peaks near 2.06 GHz, and the band lies on the falling side of the
-response. At code 15 the gain drops by 0.8 dB from 2.40 to 2.48 GHz and is
-2.8 dB under its peak at 2.48 GHz (datasheet_ac bench, tt, extracted).
+The gain peaks near 2.08 GHz, set by the load, and the band lies on the
+falling side of the response. At code 15 the gain drops by 0.8 dB from 2.40
+to 2.48 GHz and is 2.7 dB under its peak at 2.48 GHz. The noise figure is
+lowest near 2.04 to 2.08 GHz (2.27 dB at code 15) (datasheet_ac bench, tt,
+extracted).
 
 .. figure:: images/datasheet_intercept.png
    :width: 90%
 
-   Fundamental and IM3 per tone against input power at code 15, with the
+   Fundamental and IM3 per tone against input power at code 16, with the
    1:1 and 3:1 lines through the -35 dBm points (power_sweep bench, tt,
    27 C, extracted).
 
 The output levels are per tone at rf_out, referred to 50 ohm, and the input
 is the available power of each tone. At -35 dBm the 1:1 and 3:1 lines of
-the worse (upper) sideband cross at +5.9 dBm in and +26.6 dBm out. The -35
-and -30 dBm points give +5.68 dBm with a slope of 3.21, as the iip3 bench
-does at tt. From -35 to -27.5 dBm both IM3 products stay within 2 dB of the
-3:1 line. Above -25 dBm the IM3 rises faster (4.8 dB/dB for the lower
-product from -22.5 to -20 dBm), and the supply current climbs from 3.22 mA
-at -35 dBm to 3.86 mA at -20 dBm.
+the worse (upper) sideband cross at +5.3 dBm in and +26.3 dBm out. The -35
+and -30 dBm points give +4.99 dBm with slopes of 3.49 and 3.26 on the lower
+and upper sidebands, as the iip3 bench does at tt. From -35 to -27.5 dBm
+both IM3 products stay within 2 dB of the 3:1 line. Above -25 dBm the IM3
+rises faster (4.9 dB/dB for the lower product from -22.5 to -20 dBm), and
+the supply current climbs from 3.29 mA at -35 dBm to 3.97 mA at -20 dBm.
 
 Below -35 dBm the IM3 points leave the line and flatten near -115 dBm at
--45 and -42.5 dBm, while the guard bins read 9 to 13 dB lower. The
-transient's IM3 floor in this setup is therefore near -115 dBm, about 18 dB
+-45 and -42.5 dBm, while the guard bins read 10 to 15 dB lower. The
+transient's IM3 floor in this setup is therefore near -115 dBm, about 20 dB
 under the -35 dBm point that the trim uses (power_sweep bench, tt,
 extracted).
 
 .. figure:: images/datasheet_iip3_temperature.png
    :width: 90%
 
-   IIP3 and IM3 slope of code 15 held from -20 to 85 C, from -35 and
+   IIP3 and IM3 slopes of code 16 held from -20 to 85 C, from -35 and
    -30 dBm per tone, worse sideband (held_sweep bench, tt, extracted).
 
-The held sweep keeps code 15, the code that the search writes at tt and
+The held sweep keeps code 16, the code that the search writes at tt and
 27 C, and measures both powers at five temperatures.
 
 .. list-table::
@@ -550,33 +559,39 @@ The held sweep keeps code 15, the code that the search writes at tt and
 
    * - Temperature (C)
      - IIP3 (dBm)
-     - IM3 slope (dB/dB)
+     - IM3 slopes, lower / upper (dB/dB)
      - Worse sideband
+     - Valid
    * - -20
-     - 0.61
-     - 2.85
+     - 0.33
+     - 2.93 / 2.88
      - upper
+     - yes
    * - 0
-     - 2.30
-     - 2.93
+     - 1.94
+     - 3.04 / 2.96
      - upper
+     - yes
    * - 27
-     - 5.68
-     - 3.21
+     - 4.99
+     - 3.49 / 3.26
      - upper
+     - yes
    * - 50
-     - 8.01
-     - 3.92
+     - 7.48
+     - 4.05 / 5.40
      - lower
+     - no
    * - 85
-     - 3.73
-     - 2.65
+     - 3.85
+     - 2.71 / 2.65
      - lower
+     - yes
 
-At 50 C the slope of 3.92 lies outside the 2.5 to 3.5 that the trim
-accepts, so the 8.01 dBm there is not a valid intercept. The iip3held bench
-measures only the ends of the range, and at -20 C this sweep gives the same
-0.61 dBm as that bench at tt (held_sweep bench, tt, extracted).
+At 50 C both slopes lie outside the 2.5 to 3.5 that the trim accepts, so
+the 7.48 dBm there is not a valid intercept. The iip3held bench measures
+only the ends of the range, and at -20 C this sweep gives the same
+0.33 dBm as that bench at tt (held_sweep bench, tt, extracted).
 
 Layout
 ------
@@ -592,7 +607,7 @@ GDS of `make layout`.
 .. figure:: images/lna_replica.png
    :width: 50%
 
-   lna_replica, 37.9 by 25.2 um.
+   lna_replica, 37.9 by 25.1 um.
 
 .. figure:: images/lna_dac.png
    :width: 50%

@@ -5,7 +5,9 @@ The plan was broken by working concrete cases through it before any circuit
 was drawn. Each finding is kept below with the run that covers it now. A
 second set of cases (S1, S2) came from a later reading of the plan and the
 specification, and R13 to R19 from the current maps of the first transistor
-circuit and a review of a raised-drain bias. Status is as of the drawn core,
+circuit and a review of a raised-drain bias. R28 came from a two-tone run
+made apart from the project's measurement code, which agreed with the iip3
+bench on the IM3 levels but not on the rule that judged them. Status is as of the drawn core,
 replica and DAC, simulated from their extracted netlists.
 
 .. list-table::
@@ -21,10 +23,10 @@ replica and DAC, simulated from their extracted netlists.
      - The DC resistance of Ls (about 1.2 ohm) lifts the core source, so the
        core runs 4 to 7% below 20 times the copy at code 31.
      - serious
-     - Replica and copy carry 20 times that resistance (26 ohm of
-       res_generic_po) under M1r and M1c.
+     - Replica and copy carry 20 times that resistance (25 ohm of
+       res_generic_po, for the 0.75 nH Ls) under M1r and M1c.
      - testpin row at every code, corner and temperature, met on the drawn
-       core and replica (worst 2.06%, ss, 85 C). The planted fault that
+       core and replica (worst 2.08%, ss, 85 C). The planted fault that
        dropped both resistors patched the schematic alone, which no longer
        reaches the drawn replica, so it was replaced (see R2).
    * - R2
@@ -33,7 +35,7 @@ replica and DAC, simulated from their extracted netlists.
      - serious
      - atest is forced at vdd for the current reading, through a gate that
        drops at most 22 mV at 200 uA.
-     - testpin row at ff, 1.98 V, 85 C, met (1.07%). The planted fault that
+     - testpin row at ff, 1.98 V, met (0.88% at -20 C). The planted fault that
        gives the copy gate the bias gates' 1/0.5 um pfet misses the row
        (29.8% at tt).
    * - R3
@@ -51,8 +53,8 @@ replica and DAC, simulated from their extracted netlists.
      - serious
      - Fifth-order fit in vgs with vds cross terms.
      - model_iip3 row (model bench), met at every corner on the drawn
-       blocks: worst of codes 0, 15 and 31 is 1.12 dB at tt, 1.22 dB at
-       ss_cold and 0.78 dB at ff_hot. The expansion also carries the body
+       blocks: worst of codes 0, 15 and 31 is 1.31 dB at tt, 1.36 dB at
+       ss_cold and 0.88 dB at ff_hot. The expansion also carries the body
        terms and the capacitances' slopes with vgs (see the note on the
        model fit).
    * - R5
@@ -60,7 +62,8 @@ replica and DAC, simulated from their extracted netlists.
      - serious
      - Gm floor at code 0 and the load terms budgeted.
      - nf row at every corner and temperature, met on the drawn core (worst
-       4.12 dB, ss, 85 C).
+       4.02 dB, ss, 85 C). The stretch row, 3.0 dB at tt, is met at 2.99 dB
+       after Ls went to 0.75 nH (see the note on the noise match).
    * - R6
      - A slipped current-reading frame selects vb while the tester forces the
        pin.
@@ -76,13 +79,12 @@ replica and DAC, simulated from their extracted netlists.
      - moderate
      - Gain at the trimmed code at most 14 dB.
      - Crossing run at ff, 85 C, high resistance and capacitance (see the
-       crossing runs): code 9, at least 14.14 dB at every code, about
-       0.24 V peak, IM3 slope 3.29, 8.50 dBm, so that run shows no IIP3
-       cost. The trimmed code gives
-       14.7 dB at tt (ac bench, code 15, extracted core), so the ceiling
-       itself is missed and listed as pending; taking the 2.5 dB that the
-       swing is over its budget off the worst gain at ss, 85 C (11.91 dB)
-       would break the 10 dB row.
+       crossing runs): code 8, at least 14.37 dB at every code, about
+       0.24 V peak, IM3 slopes 2.71 and 3.26, 7.53 dBm, so that run shows
+       no IIP3 cost. The trimmed code gives 15.05 dB at tt (ac bench, code
+       16, extracted core), so the ceiling itself is missed and listed as
+       pending; taking the 2.5 dB that the swing is over its budget off the
+       worst gain at ss, 85 C (12.11 dB) would break the 10 dB row.
    * - R8
      - ngspice gives the source resistor the circuit temperature.
      - moderate
@@ -98,21 +100,22 @@ replica and DAC, simulated from their extracted netlists.
      - At Qin 1.5, Lg reaches 9.2 nH and 1.1 dB of loss.
      - moderate
      - Qin 1.0 to 1.25.
-     - ac bench. Lg 7.27 nH and Ls 0.8 nH give Qin near 1.24, taken as
+     - ac bench. Lg 6.8 nH and Ls 0.75 nH give Qin near 1.16, taken as
        omega (Lg + Ls) / 2 Rs.
    * - R11
      - The stack top at ss, -20 C, 1.62 V, code 31 came to 1.285 V by hand.
      - minor
      - Budget 1.25 V, lvt devices allowed.
      - On transistors an lvt cascode gave 1.59 V. A native cascode brought it
-       to 1.13 V, and the wider native cascode of the drawn core to 1.02 V.
+       to 1.13 V, and the wider native cascode of the drawn core to 1.01 V.
        Project row stack_top in the testpin bench at every corner and
        temperature, met.
    * - R12
      - The gate node settles to 0.1% in about 0.94 us at ss.
      - minor
-     - RB of 5 to 10 kohm, 1.5 us of settling in the chip bench.
-     - chip bench at every corner, met (12.84 dB at ff, 13.19 dB at tt).
+     - RB of 5 to 10 kohm (9.5 kohm at tt), 1.5 us of settling in the chip
+       bench.
+     - chip bench at every corner, met (13.08 dB at ff, 13.43 dB at tt).
    * - S1
      - A part trimmed once at the tester's temperature can sit several codes
        off its peak at -20 or 85 C, while the iip3 bench trims again at each
@@ -120,7 +123,10 @@ replica and DAC, simulated from their extracted netlists.
      - serious
      - A project row trims at 27 C at each process corner and holds that
        code at -20 and 85 C.
-     - iip3held bench, rows iip3_held and im3_slope_held, met (worst 0.61 dBm, tt at -20 C, slope 2.85).
+     - iip3held bench, rows iip3_held and im3_slope_held, met (worst
+       0.33 dBm, tt at -20 C, slopes 2.93 / 2.88). At ss_cold the held
+       code's slopes at 85 C fall to 2.23 / 1.28, and that end is set aside
+       because its IM3 lies below the -20 C end's at both powers (see R28).
    * - S2
      - The chip row passes when the serial write has no effect, because every
        code meets the gain row.
@@ -182,6 +188,22 @@ replica and DAC, simulated from their extracted netlists.
      - The design's extracted map has one maximum between 1.1 and 9.7 mA.
      - The 32-code sweep at tt, and the trim row (trim bench, the search on
        the model against the best of all 32 codes), met at every corner:
-       0 dB at tt, 0.03 dB at ss_cold and 0.45 dB at ff_hot. The model's
-       curve at tt has one maximum, at code 18.
+       0 dB at tt, 0.016 dB at ss_cold and 0 dB at ff_hot. The model's
+       curve at tt has one maximum, at code 19.
+   * - R28
+     - The written code's figure rested on one sideband while the other
+       sideband's IM3 slope was out of range (code 15 at tt, lower sideband
+       3.57).
+     - serious
+     - A code counts only where both sidebands' slopes lie within 2.5 to
+       3.5, and its figure is the worse sideband's, in the search, the trim
+       row's best of 32, the model bench, the held bench, the code sweep and
+       the maps. In the held bench an end whose slopes are out of range is
+       set aside only where its IM3 lies below the other end's at both
+       powers, and otherwise the slope row fails.
+     - pytest cases with one valid and one invalid sideband (search, best
+       of 32, intercept) and for the held bench's ends. iip3 bench: code 16
+       at tt (4.99 dBm, slopes 3.49 / 3.26), 21 at ss_cold (2.15 dBm,
+       3.08 / 2.97), 18 at ff_hot (2.90 dBm, 2.54 / 2.60). Trim row met at
+       every corner.
 

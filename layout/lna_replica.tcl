@@ -7,7 +7,7 @@ set cascode_fingers 20
 set input_length 0.15
 set input_fingers 5
 set resistor_width 4.0
-set resistor_length 2.15
+set resistor_length 2.05
 
 source [file join [file dirname [file normalize [info script]]] common draw.tcl]
 

@@ -4,10 +4,12 @@
 * input match
 * 10 pF is -j6.5 ohm at 2.44 GHz, absorbed in Lg
 XCIN rf_in gin sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XLG gin g ind_q10 l=7.27n
-XLS s vss ind_q10 l=0.8n
-* gate bias feed, 7.5 kohm keeps its noise small and settling under 1.5 us
-XRB vb g vss sky130_fd_pr__res_high_po w=1 l=21
+* Ls 0.75 nH and Lg 6.8 nH, Qin near 1.16. Less Ls lowers NF at code 0, and
+* below 0.75 nH the model's IIP3 left the transistors' by over 1.5 dB at code 15.
+XLG gin g ind_q10 l=6.8n
+XLS s vss ind_q10 l=0.75n
+* gate bias feed, 9.5 kohm, near the top of the 5 to 10 kohm that settles within 1.5 us
+XRB vb g vss sky130_fd_pr__res_high_po w=1 l=28
 
 * core and load
 XCORE g s d top vss lna_core

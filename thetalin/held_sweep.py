@@ -8,7 +8,7 @@ from thetalin import measure
 from thetalin.power_sweep import JOBS, setup_label, two_tone_point
 
 # the code the production search writes at tt, 27 C (iip3 bench)
-HELD_CODE = 15
+HELD_CODE = 16
 TEMPERATURES_C = (-20.0, 0.0, 27.0, 50.0, 85.0)
 
 

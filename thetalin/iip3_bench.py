@@ -7,7 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from thetalin import frame, register_sim, search, twotone
-from thetalin.measure import PINS_DBM, SLOPE_RANGE, intercept, levels_of
+from thetalin.measure import PINS_DBM, intercept, levels_of, single_iip3
+from thetalin.search import SLOPE_TEXT
 
 # A shipped part is trimmed once at the tester's temperature
 TESTER_TEMPERATURE_C = 27
@@ -97,28 +98,64 @@ def supply_power_mw(tester, code, pin_dbm):
     return 1e3 * vdd * (tester.last_run.supply_current_a + IREF_A)
 
 
-def report_held(tester, result):
-    """IIP3 of the 27 C code at both ends of the temperature range, worse end and sideband.
+class HeldEnd:
+    """One end of the temperature range for the held code."""
 
-    The slope figure is the sideband slope farthest from 3 at either end, so
-    that the row fails where any sideband's intercept would not count.
+    def __init__(self, temperature, point, singles):
+        self.temperature = temperature
+        self.point = point
+        self.singles = singles
+
+
+def held_figure(ends):
+    """The end that sets the held IIP3, and the slope row's figure.
+
+    The figure is the valid end with the lower IIP3. An end whose slopes are
+    not valid has no intercept, so it is set aside only where its IM3 sits
+    below the figure's at both powers, on the worse sideband of each. Any
+    other end leaves the figure undecided, and its slope farthest from 3 is
+    returned so that the slope row fails.
     """
+    valid = [end for end in ends if end.point.valid]
+    if not valid:
+        worst = min(ends, key=lambda end: end.point.iip3_dbm)
+        return worst, worst.point.outer_slope, [f"no end has both IM3 slopes within {SLOPE_TEXT}"]
+    figure = min(valid, key=lambda end: end.point.iip3_dbm)
+    notes = []
+    for end in ends:
+        if end.point.valid:
+            continue
+        below = all(min(end.singles[pin]) > min(figure.singles[pin]) for pin in PINS_DBM)
+        if not below:
+            notes.append(f"{end.temperature} C: slopes not valid and IM3 not below the "
+                         f"{figure.temperature} C end's at both powers, undecided")
+            return end, end.point.outer_slope, notes
+        notes.append(f"{end.temperature} C: slopes not valid, IM3 below the "
+                     f"{figure.temperature} C end's at both powers")
+    return figure, figure.point.outer_slope, notes
+
+
+def report_held(tester, result):
+    """IIP3 of the 27 C code at both ends of the temperature range."""
     tester.write_frame(frame.bits(result.code))
     requests = [(None, pin, temperature) for temperature in FIELD_TEMPERATURES_C for pin in PINS_DBM]
     waves = iter(tester.two_tone_many(requests))
-    points = []
+    ends = []
     for temperature in FIELD_TEMPERATURES_C:
-        low, high = (levels_of(next(waves)) for _ in PINS_DBM)
-        point = intercept(PINS_DBM[0], low, PINS_DBM[1], high)
+        levels = {pin: levels_of(next(waves)) for pin in PINS_DBM}
+        point = intercept(PINS_DBM[0], levels[PINS_DBM[0]], PINS_DBM[1], levels[PINS_DBM[1]])
+        singles = {pin: single_iip3(pin, levels[pin]) for pin in PINS_DBM}
         print(f"code {result.code} held at {temperature} C: IIP3 {point.iip3_dbm:.2f} dBm "
               f"({point.sideband} sideband), slopes {point.slopes_text()}, "
               f"{'valid' if point.valid else 'not valid'}")
-        points.append(point)
-    worst = min(points, key=lambda point: point.iip3_dbm)
-    outer = max((point.outer_slope for point in points), key=lambda slope: abs(slope - sum(SLOPE_RANGE) / 2))
+        ends.append(HeldEnd(temperature, point, singles))
+    figure, slope, notes = held_figure(ends)
+    for note in notes:
+        print(f"held end at {note}")
+    print(f"held figure from the {figure.temperature} C end")
     print(f"trim_code = {result.code}")
-    print(f"iip3_dbm = {worst.iip3_dbm:.3f}")
-    print(f"im3_slope = {outer:.3f}")
+    print(f"iip3_dbm = {figure.point.iip3_dbm:.3f}")
+    print(f"im3_slope = {slope:.3f}")
     return 0
 
 

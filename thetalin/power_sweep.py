@@ -8,7 +8,7 @@ from pathlib import Path
 from thetalin import measure, twotone
 from thetalin.current_map import netlist_label
 
-DEFAULT_CODE = 15
+DEFAULT_CODE = 16
 POWERS_DBM = (-45.0, -20.0, 2.5)
 JOBS = 2
 

@@ -212,13 +212,31 @@ def trim(instrument, pins_dbm=PINS_DBM, budget=CODE_BUDGET, bracket_budget=BRACK
                 new += cost
         return kept
 
+    # Codes passed over by a jump lie between a valid code and the invalid
+    # ones, nearer the peak. Step in from each valid code found by a jump
+    # while it stays valid, the one with the higher IIP3 first, before the
+    # budget goes on widening.
+    jumped, stepped = set(), set()
+
+    def step_in():
+        starts = [code for code in jumped if intercepts[code].valid and code not in stepped]
+        for start in sorted(starts, key=lambda c: (-intercepts[c].iip3_dbm, c)):
+            stepped.add(start)
+            step = 1 if start < centre else -1
+            code = start + step
+            while code not in intercepts and affordable([code]):
+                measure_both([code])
+                if not intercepts[code].valid:
+                    break
+                code += step
+
     # Widen past invalid edges. A bracket code beyond an invalid edge already
     # has its -35 dBm point and costs no code, so it comes before the next
-    # code out; a broad fifth-order plateau can cover more codes than the
-    # budget. The valid IIP3 falls away from the peak, so a valid edge needs
+    # code out on either side; a broad fifth-order plateau can cover more
+    # codes than the budget. The valid IIP3 falls away from the peak, so a valid edge needs
     # nothing beyond it.
-    jumped = set()
     while True:
+        step_in()
         first, last = min(intercepts), max(intercepts)
         wanted = []
         if not intercepts[first].valid and first > 0:
@@ -227,25 +245,12 @@ def trim(instrument, pins_dbm=PINS_DBM, budget=CODE_BUDGET, bracket_budget=BRACK
         if not intercepts[last].valid and last < CODES - 1:
             above = [code for code in scores if code > last]
             wanted.append(min(above) if above else last + 1)
-        wanted = affordable(wanted)
+        free = [code for code in wanted if code in session.codes]
+        wanted = free or affordable(wanted)
         if not wanted:
             break
         jumped.update(code for code in wanted if code not in (first - 1, last + 1))
         measure_both(wanted)
-
-    # Codes passed over by a jump lie between a valid code and the invalid
-    # ones, nearer the peak. Step in from the valid code while it stays valid,
-    # the valid code with the higher IIP3 first, since the budget may not
-    # reach both sides.
-    valid_jumped = [code for code in jumped if intercepts[code].valid]
-    for start in sorted(valid_jumped, key=lambda c: (-intercepts[c].iip3_dbm, c)):
-        step = 1 if start < centre else -1
-        code = start + step
-        while code not in intercepts and affordable([code]):
-            measure_both([code])
-            if not intercepts[code].valid:
-                break
-            code += step
 
     valid = {code: result for code, result in intercepts.items() if result.valid}
     if not valid:

@@ -10,43 +10,43 @@ Written by `python3 -m thetalin.current_map cascode_0p63` (make map-cascode_0p63
      - Core current (mA)
      - IIP3 at -30 dBm (dBm)
    * - 0.25
-     - 1.13
-     - -12.27
+     - 1.14
+     - -12.38
    * - 0.4
      - 1.73
-     - -7.33
+     - -7.52
    * - 0.5
-     - 2.12
-     - -3.98
+     - 2.13
+     - -4.22
    * - 0.6
      - 2.51
-     - -0.21
+     - -0.55
    * - 0.7
-     - 2.89
-     - +4.81
+     - 2.90
+     - +4.25
    * - 0.8
-     - 3.27
-     - +5.06
+     - 3.28
+     - +5.60
    * - 0.9
      - 3.66
-     - +2.86
+     - +3.03
    * - 1
-     - 4.04
-     - +1.77
+     - 4.05
+     - +1.79
    * - 1.1
-     - 4.42
-     - +0.99
+     - 4.43
+     - +0.92
    * - 1.25
-     - 4.99
-     - +0.04
+     - 5.00
+     - -0.13
    * - 1.5
-     - 5.93
-     - -1.17
+     - 5.94
+     - -1.43
    * - 2
-     - 7.81
-     - -2.45
+     - 7.82
+     - -2.77
    * - 2.5
-     - 9.67
-     - -2.82
+     - 9.69
+     - -3.16
 
-Highest point: +5.06 dBm at 3.27 mA. Interior maxima: 1.
+Highest point: +5.60 dBm at 3.28 mA. Interior maxima: 1.

@@ -11,42 +11,42 @@ Written by `python3 -m thetalin.current_map cascode_0p67` (make map-cascode_0p67
      - IIP3 at -30 dBm (dBm)
    * - 0.25
      - 1.13
-     - -12.55
+     - -12.66
    * - 0.4
-     - 1.72
-     - -8.02
+     - 1.73
+     - -8.21
    * - 0.5
      - 2.11
-     - -5.23
+     - -5.47
    * - 0.6
-     - 2.49
-     - -2.59
+     - 2.50
+     - -2.88
    * - 0.7
      - 2.88
-     - -0.15
+     - -0.50
    * - 0.8
-     - 3.26
-     - +1.77
+     - 3.27
+     - +1.41
    * - 0.9
-     - 3.64
-     - +2.48
+     - 3.65
+     - +2.21
    * - 1
-     - 4.02
-     - +1.92
+     - 4.03
+     - +1.83
    * - 1.1
-     - 4.40
-     - +1.03
+     - 4.41
+     - +0.90
    * - 1.25
-     - 4.96
-     - -0.03
+     - 4.98
+     - -0.22
    * - 1.5
-     - 5.91
-     - -1.16
+     - 5.92
+     - -1.41
    * - 2
-     - 7.78
-     - -2.16
+     - 7.80
+     - -2.47
    * - 2.5
-     - 9.64
-     - -2.50
+     - 9.66
+     - -2.85
 
-Highest point: +2.48 dBm at 3.64 mA. Interior maxima: 1.
+Highest point: +2.21 dBm at 3.65 mA. Interior maxima: 1.

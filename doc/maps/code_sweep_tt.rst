@@ -1,7 +1,7 @@
 IIP3 over the codes at tt
 =========================
 
-Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain ngspice at tt, 1.8 V, 27 C, extracted lna_core, lna_replica, lna_dac, schematic of the rest, with the estimated wire loads of the blocks not drawn, -35 and -30 dBm per tone, worse sideband. The core current is the mean under the -30 dBm tones.
+Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain ngspice at tt, 1.8 V, 27 C, extracted lna_core, lna_replica, lna_dac, schematic of the rest, with the estimated wire loads of the blocks not drawn, -35 and -30 dBm per tone, worse sideband. A code is valid where the IM3 slopes of both sidebands lie within 2.5 to 3.5. The core current is the mean under the -30 dBm tones.
 
 .. list-table::
    :header-rows: 1
@@ -9,167 +9,167 @@ Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain
    * - Code
      - Core current (mA)
      - IIP3 (dBm)
-     - IM3 slope
+     - IM3 slopes, lower / upper
      - Valid
    * - 0
-     - 2.094
-     - -4.68
-     - 2.94
+     - 2.099
+     - -5.10
+     - 2.94 / 2.95
      - yes
    * - 1
-     - 2.157
-     - -4.08
-     - 2.95
+     - 2.161
+     - -4.52
+     - 2.94 / 2.96
      - yes
    * - 2
-     - 2.220
-     - -3.45
-     - 2.96
+     - 2.224
+     - -3.93
+     - 2.95 / 2.97
      - yes
    * - 3
-     - 2.283
-     - -2.81
-     - 2.97
+     - 2.287
+     - -3.33
+     - 2.95 / 2.98
      - yes
    * - 4
-     - 2.345
-     - -2.14
-     - 2.98
+     - 2.350
+     - -2.69
+     - 2.96 / 2.99
      - yes
    * - 5
-     - 2.408
-     - -1.45
-     - 2.99
+     - 2.413
+     - -2.03
+     - 2.97 / 3.01
      - yes
    * - 6
-     - 2.471
-     - -0.72
-     - 3.01
+     - 2.475
+     - -1.34
+     - 2.99 / 3.04
      - yes
    * - 7
-     - 2.533
-     - +0.08
-     - 3.04
+     - 2.538
+     - -0.61
+     - 3.02 / 3.07
      - yes
    * - 8
-     - 2.596
-     - +0.91
-     - 3.09
+     - 2.601
+     - +0.17
+     - 3.06 / 3.12
      - yes
    * - 9
-     - 2.658
-     - +1.81
-     - 3.15
+     - 2.663
+     - +1.01
+     - 3.13 / 3.20
      - yes
    * - 10
-     - 2.721
-     - +2.76
-     - 3.24
+     - 2.726
+     - +1.87
+     - 3.20 / 3.29
      - yes
    * - 11
-     - 2.783
-     - +3.76
-     - 3.36
+     - 2.788
+     - +2.77
+     - 3.30 / 3.44
      - yes
    * - 12
-     - 2.846
-     - +4.71
-     - 3.52
+     - 2.851
+     - +3.68
+     - 3.42 / 3.63
      - no
    * - 13
-     - 2.908
-     - +5.47
-     - 3.67
+     - 2.913
+     - +4.50
+     - 3.56 / 3.77
      - no
    * - 14
-     - 2.971
-     - +5.77
-     - 3.68
+     - 2.975
+     - +5.08
+     - 3.65 / 3.71
      - no
    * - 15
-     - 3.033
-     - +5.54
-     - 3.26
-     - yes
+     - 3.038
+     - +5.25
+     - 3.62 / 3.47
+     - no
    * - 16
-     - 3.095
-     - +4.77
-     - 3.11
+     - 3.100
+     - +4.99
+     - 3.49 / 3.26
      - yes
    * - 17
-     - 3.158
-     - +4.11
-     - 3.03
+     - 3.162
+     - +4.37
+     - 3.35 / 3.12
      - yes
    * - 18
-     - 3.220
-     - +3.57
-     - 2.98
+     - 3.225
+     - +3.82
+     - 3.24 / 3.05
      - yes
    * - 19
-     - 3.282
-     - +3.12
-     - 2.96
+     - 3.287
+     - +3.35
+     - 3.16 / 3.00
      - yes
    * - 20
-     - 3.344
-     - +2.75
-     - 2.94
+     - 3.349
+     - +2.94
+     - 3.10 / 2.97
      - yes
    * - 21
-     - 3.407
-     - +2.44
-     - 2.93
+     - 3.412
+     - +2.60
+     - 3.06 / 2.95
      - yes
    * - 22
-     - 3.469
-     - +2.18
-     - 2.93
+     - 3.474
+     - +2.31
+     - 3.03 / 2.94
      - yes
    * - 23
-     - 3.531
-     - +1.95
-     - 2.92
+     - 3.536
+     - +2.06
+     - 3.01 / 2.93
      - yes
    * - 24
-     - 3.593
-     - +1.76
-     - 2.92
+     - 3.598
+     - +1.85
+     - 3.00 / 2.93
      - yes
    * - 25
-     - 3.655
-     - +1.60
-     - 2.92
+     - 3.660
+     - +1.67
+     - 2.99 / 2.93
      - yes
    * - 26
-     - 3.717
-     - +1.46
-     - 2.92
+     - 3.722
+     - +1.51
+     - 2.98 / 2.92
      - yes
    * - 27
-     - 3.779
-     - +1.34
-     - 2.92
+     - 3.785
+     - +1.38
+     - 2.97 / 2.92
      - yes
    * - 28
-     - 3.841
-     - +1.24
-     - 2.91
+     - 3.847
+     - +1.26
+     - 2.96 / 2.92
      - yes
    * - 29
-     - 3.903
-     - +1.15
-     - 2.91
+     - 3.909
+     - +1.16
+     - 2.95 / 2.91
      - yes
    * - 30
-     - 3.965
+     - 3.971
      - +1.07
-     - 2.91
+     - 2.95 / 2.91
      - yes
    * - 31
-     - 4.027
-     - +1.00
-     - 2.91
+     - 4.033
+     - +0.99
+     - 2.94 / 2.91
      - yes
 
-Best valid code: 15 at +5.54 dBm, 10.22 dB above code 0 and 4.54 dB above code 31.
+Best valid code: 16 at +4.99 dBm, 10.10 dB above code 0 and 4.00 dB above code 31.

@@ -9,58 +9,87 @@ Written by `python3 -m thetalin.current_map design --extracted` (make map-design
    * - Reference scale
      - Core current (mA)
      - IIP3 at -30 dBm (dBm)
-     - IM3 slope, -35 to -30 dBm
+     - IIP3, -35 and -30 dBm (dBm)
+     - IM3 slopes, lower / upper
+     - Valid
    * - 0.25
      - 1.12
-     - -12.80
-     - 2.84
+     - -13.02
+     - -13.29
+     - 2.84 / 2.84
+     - yes
    * - 0.4
      - 1.72
-     - -7.91
-     - 2.90
+     - -8.24
+     - -8.39
+     - 2.89 / 2.90
+     - yes
    * - 0.5
      - 2.11
-     - -4.49
-     - 2.94
+     - -4.91
+     - -5.00
+     - 2.94 / 2.95
+     - yes
    * - 0.6
-     - 2.49
-     - -0.45
-     - 3.02
+     - 2.50
+     - -1.08
+     - -1.08
+     - 3.00 / 3.05
+     - yes
    * - 0.7
      - 2.88
-     - +4.40
-     - 3.60
+     - +3.52
+     - +4.14
+     - 3.50 / 3.72
+     - no
    * - 0.8
-     - 3.26
-     - +3.29
-     - 2.96
+     - 3.27
+     - +3.47
+     - +3.48
+     - 3.18 / 3.01
+     - yes
    * - 0.9
      - 3.65
-     - +1.72
-     - 2.92
+     - +1.79
+     - +1.70
+     - 2.99 / 2.93
+     - yes
    * - 1
      - 4.03
-     - +1.11
-     - 2.91
+     - +1.10
+     - +0.99
+     - 2.94 / 2.91
+     - yes
    * - 1.1
      - 4.41
-     - +0.88
-     - 2.90
+     - +0.81
+     - +0.69
+     - 2.91 / 2.90
+     - yes
    * - 1.25
      - 4.98
-     - +0.75
-     - 2.87
+     - +0.63
+     - +0.48
+     - 2.87 / 2.88
+     - yes
    * - 1.5
-     - 5.92
-     - +0.60
-     - 2.83
+     - 5.93
+     - +0.41
+     - +0.21
+     - 2.82 / 2.84
+     - yes
    * - 2
-     - 7.80
-     - +0.13
-     - 2.81
+     - 7.81
+     - -0.14
+     - -0.36
+     - 2.80 / 2.82
+     - yes
    * - 2.5
-     - 9.66
-     - -0.13
-     - 2.82
+     - 9.67
+     - -0.44
+     - -0.64
+     - 2.83 / 2.84
+     - yes
 
-Highest point: +4.40 dBm at 2.88 mA. Interior maxima: 1.
+Highest point: +3.52 dBm at 2.88 mA. Interior maxima: 1.
+Highest point with both IM3 slopes within 2.5 to 3.5: +3.48 dBm at 3.27 mA.

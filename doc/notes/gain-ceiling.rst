@@ -4,8 +4,8 @@ Gain at the trimmed code over the plan's ceiling
 The plan keeps the gain at the trimmed code within 12.5 to 14 dB at tt and
 at least 11.5 dB at ss hot, so that two -30 dBm tones stay under 0.18 V peak
 at the off mixer switch at ff, 85 C with high resistance. The drawn design
-gives 14.70 dB at code 15 at tt and 11.91 dB at code 0 at ss, 85 C (ac
-bench, extracted blocks). That spread of 2.79 dB is wider than the 2.5 dB
+with Ls of 0.8 nH gave 14.70 dB at code 15 at tt and 11.91 dB at code 0 at
+ss, 85 C (ac bench, extracted blocks). That spread of 2.79 dB is wider than the 2.5 dB
 window between the two budgets.
 
 Three changes of the top level were run through the ac bench at tt, ss_cold
@@ -52,6 +52,14 @@ crossing itself needs about 2.5 dB less gain there, which would leave
 gain moves less over the 2 to 4 mA codes and temperature.
 
 The design keeps its load. The crossing run at ff, 85 C, 1.98 V with high
-resistance (see the crossing runs) wrote code 9 with 8.50 dBm and an IM3
+resistance (see the crossing runs) then wrote code 9 with 8.50 dBm and an IM3
 slope of 3.29 at about 0.24 V peak, so the swing over its budget showed no
 IIP3 cost there.
+
+The input change that met the noise-figure stretch row (Ls 0.75 nH, Lg
+6.8 nH, see the note on the noise match) raised the gain a little. The
+search now writes code 16 at tt, where the gain is 15.05 dB, and code 0 at
+ss, 85 C gives 12.11 dB (ac bench, extracted blocks), a spread of 2.94 dB.
+The crossing run at ff, 85 C, 1.98 V with high resistance wrote code 8 at
+-8.45 dBm per tone at rf_out for two -30 dBm tones, again about 0.24 V peak
+for the pair, with 7.53 dBm and IM3 slopes of 2.71 and 3.26.

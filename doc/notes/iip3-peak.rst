@@ -31,14 +31,20 @@ and Lg at 7.27 nH, which keeps the input resonance at 2.44 GHz with the
 smaller gate capacitance.
 
 After the core was drawn, Ld went from 6.3 to 5.6 nH (see the note on the
-extracted core). The design's extracted map (`make map-design_extracted`)
-has one maximum, +4.4 dBm at 2.9 mA, and reads +1.1 dBm at 4.0 mA and
--4.5 dBm at 2.1 mA. The 32-code sweep at tt on the extracted blocks
-(`make code-sweep`) puts the best valid code at 15, +5.5 dBm, 10.2 dB above
-code 0 and 4.5 dB above code 31. Because the native model changes bins at
+extracted core). With Ls of 0.8 nH and Lg of 7.27 nH the extracted map
+(`make map-design_extracted`) had one maximum, +4.4 dBm at 2.9 mA, and the
+32-code sweep at tt put the best code at 15, +5.5 dBm. Ls then went to
+0.75 nH and Lg to 6.8 nH for the noise figure (see the note on the noise
+match). The map now has one maximum between 1.1 and 9.7 mA, with its
+highest valid point at 3.27 mA (+3.48 dBm, on 0.1 steps of the reference
+scale), and reads +0.99 dBm at 4.0 mA and -5.0 dBm at 2.1 mA. The 32-code
+sweep at tt (`make code-sweep`) peaks at code 15 (+5.25 dBm), whose upper
+sideband's IM3 slope is 3.47 and lower 3.62, and puts the best valid code
+at 16, +4.99 dBm, 10.1 dB above code 0 and 4.0 dB above code 31. Because the native model changes bins at
 0.6 um, the neighbouring cascode lengths were mapped on the schematic as
-well. With one maximum each, the peak sits at 3.3 mA (+5.1 dBm) at 0.63 um,
-3.3 mA (+4.3 dBm) at the design's 0.65 um and 3.6 mA (+2.5 dBm) at 0.67 um
+well. With one maximum each, the peak sits at 3.3 mA (+5.6 dBm) at 0.63 um,
+3.3 mA (+3.9 dBm) at the design's 0.65 um and 3.65 mA (+2.2 dBm) at 0.67 um,
+with Ls at 0.75 nH
 (`make map-cascode_0p63`, `make map-design`, `make map-cascode_0p67`, on
 0.4 mA steps).
 

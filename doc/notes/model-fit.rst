@@ -74,6 +74,16 @@ to 1e-6 and the step from 4 to 1 ps moved their IIP3 at codes 14 and 15 by
 0.07 dB at most. The model core with the transistor DAC in place of its
 linear model gave the same IIP3 within 0.06 dB at codes 13, 14, 15 and 31.
 
-The model runs about 18 times faster than the transistors (model bench,
-every corner). Most of that is the DAC. A transistor run with the DAC as its
+The model ran about 18 times faster than the transistors (model bench,
+every corner) while the transistor runs kept the DAC unit by unit. Most of
+that was the DAC. A transistor run with the DAC as its
 output current took 3.9 s at ss (code 18), about what the model takes.
+Once the transistor benches merged the DAC's identical units, one two-tone
+run at code 15 took 11.1 s on the transistors and 4.3 s on the model (model
+bench, tt, with Ls still at 0.8 nH and few other runs beside it).
+
+After Ls went to 0.75 nH and Lg to 6.8 nH (see the note on the noise match)
+the same model gave 1.31, 1.36 and 0.88 dB of worst error at tt, ss_cold and
+ff_hot (model bench). With Ls at 0.7 and 0.65 nH the transistors gave 6.09
+and 5.70 dBm at code 15, near their new peak, and the model missed them by
+2.5 and 3.1 dB at tt.

@@ -17,3 +17,16 @@ bracketed, and then steps back in from the valid code it finds
 0.54 dBm with a slope of 2.70. The pytest case
 test_broad_invalid_plateau_still_gives_a_valid_code in
 tests/python/test_search.py keeps such a plateau in the suite.
+
+With Ls at 0.75 nH the same crossing gave a plateau from code 16 up to the
+top of the range, with the valid IIP3 rising up to code 15. The search then
+jumped down to the bracketed code 12, found it valid, but widened upward
+through codes 29 to 31 first and ran out of codes, so it wrote code 12 at
+0.07 dBm while code 15 gives 1.73 dBm (crossing run, iip3 bench, and a run
+of the code sweep on codes 13 to 19 at that corner). The search now widens
+to a bracketed code on either side before it pays for a new one, and steps
+in from a valid code it found by a jump before it widens any further. The
+rerun wrote code 15. The pytest case
+test_step_in_comes_before_widening_to_the_top keeps this plateau in the
+suite, and test_step_in_starts_from_the_higher_valid_side the case where
+the budget reaches only one side.

@@ -401,3 +401,26 @@ def test_step_in_starts_from_the_higher_valid_side():
     best_code, best_iip3, _ = search.best_of_all(bench.curve())
     assert best_code == 16
     assert result.code == best_code
+
+
+def test_step_in_comes_before_widening_to_the_top():
+    """Every code from 16 up has its slopes under 2.5 while IIP3 keeps rising.
+
+    At ff, 85 C, 1.62 V with low RC (crossing run, extracted blocks) the
+    search widened through codes 29 to 31 before it stepped in from the valid
+    code 12 it had jumped to, and wrote code 12 at 0.07 dBm against 1.73 dBm
+    at code 15.
+    """
+    table = []
+    for code in range(CODES):
+        if code <= 15:
+            table.append((1.73 - 0.55 * (15 - code), 2.7, 15.0 + 0.1 * code))
+        else:
+            # flat near code 22 at -35 dBm, as the bracket saw it
+            table.append((3.7 - 0.03 * (code - 22) ** 2 + 0.875, 2.3, 15.0 + 0.1 * code))
+    bench = FakeBench(table)
+    result = search.trim(bench)
+    check_common(result, bench)
+    best_code, best_iip3, _ = search.best_of_all(bench.curve())
+    assert best_code == 15
+    assert result.iip3_dbm >= best_iip3 - 1.0

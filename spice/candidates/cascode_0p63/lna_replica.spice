@@ -4,11 +4,11 @@
 * replica, a twentieth of each core device in fingers
 XM2R top top vb vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.63 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 XM1R vb vb sr vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-* 20 times the 1.23 ohm of Ls and 0.1 ohm of source metal
-XRSR sr vss sky130_fd_pr__res_generic_po w=4 l=2.15
+* 20 times the 1.15 ohm of Ls and 0.1 ohm of source metal
+XRSR sr vss sky130_fd_pr__res_generic_po w=4 l=2.05
 
 * copy on the same gates, drain brought to the test pin
 XM2C icopy top xc vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.63 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 XM1C xc vb sc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XRSC sc vss sky130_fd_pr__res_generic_po w=4 l=2.15
+XRSC sc vss sky130_fd_pr__res_generic_po w=4 l=2.05
 .ends lna_replica

@@ -17,50 +17,50 @@ thetalin is a 2.44 GHz low-noise amplifier for a Bluetooth Low Energy receiver o
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/thetalin.toml BENCH --corner CORNER`, one bench at one corner, with lna_core, lna_replica and lna_dac simulated from their extracted layouts (capacitance only) and the test multiplexer on its schematic with estimated wire loads. The specification asks for IIP3 on schematic transistors with estimated wire loads; these iip3 figures are on the extracted blocks instead. Small-signal rows take the worst of all 32 codes, and the iip3 rows are taken at the code that the production search wrote.
+Every figure below comes from `signoff run signoff/thetalin.toml`, the run that CI makes, with lna_core, lna_replica and lna_dac simulated from their extracted layouts (capacitance only) and the test multiplexer on its schematic with estimated wire loads. The specification asks for IIP3 on schematic transistors with estimated wire loads; these iip3 figures are on the extracted blocks instead. Small-signal rows take the worst of all 32 codes, and the iip3 rows are taken at the code that the production search wrote.
 
 | Figure | tt, 27 C | Worst over corners and temperatures | Limit | Bench |
 |---|---:|---:|---|---|
-| Gain, source EMF to rf_out, 2.44 GHz (dB) | 13.08 | 11.91 (ss, 85 C) | at least 10 | ac |
-| Noise figure (dB) | 3.09 | 4.12 (ss, 85 C) | at most 4.5 (3.0 stretch, missed) | ac |
-| S11, 2.40 to 2.48 GHz (dB) | -13.2 | -12.1 (ss, -20 C) | at most -7 | ac |
+| Gain, source EMF to rf_out, 2.44 GHz (dB) | 13.32 | 12.11 (ss, 85 C) | at least 10 | ac |
+| Noise figure (dB) | 2.99 | 4.02 (ss, 85 C) | at most 4.5 (3.0 stretch, met at tt) | ac |
+| S11, 2.40 to 2.48 GHz (dB) | -14.2 | -12.6 (ss, -20 C) | at most -7 | ac |
 | Stability, mu over 0.1 to 20 GHz | 1.036 | 1.030 (ss, 85 C) | at least 1 | stab |
-| Trimmed code | 15 | 18 (ss), 19 (ff) | 1 to 30 (project row) | iip3 |
-| IIP3 at the trimmed code (dBm) | 5.68 | 2.22 (ff) | at least -12, -10 at tt (-5 stretch) | iip3 |
-| IM3 slope (dB/dB) | 3.21 | 2.69 (ff) to 3.21 | 2.5 to 3.5 | iip3 |
-| Power at the trimmed code (mW) | 5.83 | | at most 12, at tt | iip3 |
-| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.61 | 0.61 (tt, -20 C) | at least -12 | iip3held |
-| Test-pin error, 20 times the copy against the core (%) | 0.49 | 2.06 (ss, 85 C) | at most 5 | testpin |
-| Test-pin error, sigma of 20 mismatch samples (%) | 2.78 | 2.98 (ss) | reported | testpin |
+| Trimmed code | 16 | 21 (ss), 18 (ff) | 1 to 30 (project row) | iip3 |
+| IIP3 at the trimmed code (dBm) | 4.99 | 2.15 (ss) | at least -12, -10 at tt (-5 stretch) | iip3 |
+| IM3 slopes at the trimmed code, lower / upper sideband (dB/dB) | 3.49 / 3.26 | 3.08 / 2.97 (ss), 2.54 / 2.60 (ff) | 2.5 to 3.5, both | iip3 |
+| Power at the trimmed code (mW) | 5.96 | | at most 12, at tt | iip3 |
+| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.33 | 0.33 (tt, -20 C) | at least -12 | iip3held |
+| Test-pin error, 20 times the copy against the core (%) | 0.59 | 2.08 (ss, 85 C) | at most 5 | testpin |
+| Test-pin error, sigma of 20 mismatch samples (%) | 2.96 | | reported | testpin |
 | Core current at code 0 (mA) | 2.01 | 1.93 to 2.12 | 1.8 to 2.2 (project row) | testpin |
 | Core current at code 31 (mA) | 3.97 | 3.83 to 4.15 | 3.6 to 4.4 (project row) | testpin |
-| Smallest step between codes, 20 mismatch samples (uA) | 58.4 | 56.3 (ss) | at least 1 (project row) | testpin |
-| Whole circuit, code 1 written over the serial port, gain (dB) | 13.19 | 12.84 (ff) | at least 10 | chip |
-| Model IIP3 against the transistors, worst of codes 0, 15 and 31 (dB) | 1.12 | 1.22 (ss) | at most 1.5 | model |
-| Search on the model, IIP3 below the best of all 32 codes (dB) | 0 | 0.45 (ff) | at most 1 | trim |
+| Smallest step between codes, 20 mismatch samples (uA) | 58.8 | 56.4 (ss) | at least 1 (project row) | testpin |
+| Whole circuit, code 1 written over the serial port, gain (dB) | 13.43 | 13.08 (ff) | at least 10 | chip |
+| Model IIP3 against the transistors, worst of codes 0, 15 and 31 (dB) | 1.31 | 1.36 (ss) | at most 1.5 | model |
+| Search on the model, IIP3 below the best of all 32 codes (dB) | 0 | 0.016 (ss) | at most 1 | trim |
 | Register after the stock flow: routing violations | 0 | | 0 | flow |
 | Register after the stock flow: worst setup / hold slack, slow and fast, 5% derate (ns) | 7.13 / 0.159 | | at least 0 | flow |
 
-The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). The model runs about 18 times faster than the transistors, mostly because the DAC becomes its output current and admittance. At tt the model puts its best code at 18 (+8.1 dBm, trim bench), while the transistors' code sweep peaks at code 14 (+5.77 dBm, with an IM3 slope outside the valid range) and has its best valid code at 15 (+5.54 dBm), so the model's peak lies about three codes and 2 dB high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner.
+The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 35 s on the transistors and 7 to 10 s on the model in that run (model bench, wall time beside the other benches), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.90 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+5.15 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+5.25 dBm, also outside) and has its best valid code at 16 (+4.99 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner.
 
-The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 15, +5.5 dBm, 10.2 dB above code 0 and 4.5 dB above code 31. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (sigma of 20 samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.02 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 14.7 dB at tt (ac, code 15), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
+The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 16, +4.99 dBm, 10.1 dB above code 0 and 4.0 dB above code 31. Codes 12 to 15 lie nearer the peak, but one sideband's IM3 slope there is above 3.5. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (testpin bench, sigma of 20 mismatch samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.01 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 15.05 dB at tt (ac, code 16), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
 
 ## Blocks
 
 | Block | File | Contents | Drawn |
 |---|---|---|---|
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | M1, nfet_01v8_lvt 400/0.15 um in 100 fingers, under a native nfet_03v3_nvt cascode of 20 devices of 80/0.65 um | 85.2 by 54.6 um |
-| `lna_replica` | `spice/lna_replica.spice`, `layout/lna_replica.tcl` | M1r and M2r at a twentieth of the core in fingers, the test copy M1c and M2c, and 26 ohm source resistors, as one common-centroid group | 37.9 by 25.2 um |
+| `lna_replica` | `spice/lna_replica.spice`, `layout/lna_replica.tcl` | M1r and M2r at a twentieth of the core in fingers, the test copy M1c and M2c, and 25 ohm source resistors, as one common-centroid group | 37.9 by 25.1 um |
 | `lna_dac` | `spice/lna_dac.spice`, typed out by `spice/lna_dac.py`; `layout/lna_dac.tcl` | 20 uA reference, 1:5 mirror, PMOS diode of 33 units, base of 31 units and gate-switched bits of 1 to 16 units, the PMOS units in a common-centroid array with a ring of dummies | 144.6 by 232.7 um |
 | `lna_testmux` | `spice/lna_testmux.spice` | Two transmission gates, vb through 14.9 kohm of res_high_po | no |
-| `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (7.27 nH), Ls (0.8 nH) and Ld (5.6 nH) | no |
-| `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout, RB, the 10 pF cascode gate bypass and the replica gate bypass (kit devices) | no |
+| `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (6.8 nH), Ls (0.75 nH) and Ld (5.6 nH) | no |
+| `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout, RB (9.5 kohm), the 10 pF cascode gate bypass and the replica gate bypass (kit devices) | no |
 | `thetalin_serial` | `rtl/thetalin_serial.sv`, `flow/` | Three-wire register, 8-bit frame, taken through the stock OpenROAD flow on sky130hd (21 flops, 60 by 60 um) | by the flow |
 | core model | `model/volterra_fet.va`, `thetalin/core_model.py` | One device's drain current as its expansion in vgs, vds and vbs about the bias point, with its capacitances and drain noise; M1 and the cascode are one instance each | no |
 
 The drawn blocks are Magic scripts built from the kit's device generators (`make layout` writes their GDS into build/layout). Each has a configuration of its own in `signoff/` (`lna_core.toml`, `lna_replica.toml`, `lna_dac.toml`) with DRC, LVS and one row on the block alone, and `signoff/thetalin.toml` simulates their extracted netlists. The test multiplexer keeps its estimated wire loads in `spice/wires/`. The wiring between the drawn blocks, the inductors and the pads is not drawn and is in no netlist.
 
-For the transient runs the Python benches (iip3, iip3held and chip) collapse each extracted block's parallel fingers into one instance with m (`spice/merge_fingers.py`), which gives the same circuit without mismatch and a fifth of the run time (68 s against 349 s of CPU for one two-tone run at tt). The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart.
+For the transient runs the Python benches (iip3, iip3held and chip) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches.
 
 ## Ports
 
@@ -89,7 +89,7 @@ ven is te and sel 1, ien is te and sel 2. The tester writes sel 0 and releases i
 
 ## Production trim
 
-`thetalin/search.py` brackets the IIP3 peak at -35 dBm per tone in at most six codes, then measures -35 and -30 dBm at the best code and its neighbours and writes the highest IIP3 whose IM3 slope lies within 2.5 to 3.5. It measures at most ten codes. `thetalin/measure.py` takes the tones and IM3 products from a coherent 100 ns window and extrapolates the 1:1 and 3:1 lines to their intercept, reporting the worse sideband. On the simulated tester (`thetalin/iip3_bench.py`) each frame passes through the register RTL in Icarus and sets the DAC inputs of the ngspice two-tone run.
+`thetalin/search.py` brackets the IIP3 peak at -35 dBm per tone in at most six codes, then measures -35 and -30 dBm at the best code and its neighbours. Where a code at the edge is not valid it widens past it, to a code already bracketed where there is one, and steps back in from each valid code found that way, the one with the higher IIP3 first, before it widens further. It writes the highest valid IIP3. It measures at most ten codes. A code is valid only where the IM3 slopes of both sidebands lie within 2.5 to 3.5, and its figure is the worse sideband's. The same rule judges the trim row's best of all 32 codes, the model bench, the held bench, the code sweep and the maps. `thetalin/measure.py` takes the tones and IM3 products from a coherent 100 ns window and extrapolates the 1:1 and 3:1 lines of each sideband to their intercept. `thetalin/frame.py` turns a code and a test select into the register frame, for the search and for the two-tone deck alike. On the simulated tester (`thetalin/iip3_bench.py`) each frame passes through the register RTL in Icarus and sets the DAC inputs of the ngspice two-tone run.
 
 ## Core model
 
@@ -104,7 +104,7 @@ make        # register images, layouts, extracted netlists, then the production 
 make test   # the same builds, pytest, the Icarus register test, then signoff run on every configuration in signoff/
 ```
 
-`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). At tt, with nothing to rebuild, it took 1370 s, against 2027 s with one run at a time, and both wrote code 15 at 5.68 dBm.
+`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). At tt, with nothing to rebuild, it took 188 s (281 s of CPU) and wrote code 16 at 4.99 dBm.
 
 `.ci/run` installs what is missing, builds a Python environment from `requirements.txt` and runs `make test`. One bench at one corner runs with `signoff sim signoff/thetalin.toml BENCH --corner tt` once `make rtl layout extracted` has built the register images (the chip bench needs them), the GDS and the extracted netlists. Two runs of one bench at once need their own `--out` folders.
 
