@@ -28,5 +28,8 @@ to a bracketed code on either side before it pays for a new one, and steps
 in from a valid code it found by a jump before it widens any further. The
 rerun wrote code 15. The pytest case
 test_step_in_comes_before_widening_to_the_top keeps this plateau in the
-suite, and test_step_in_starts_from_the_higher_valid_side the case where
-the budget reaches only one side.
+suite. At tt the search had also written code 17 at 4.13 dBm while code 16
+was never measured, because it stepped in from code 7 first and spent its
+budget there (iip3 bench, tt, Ls 0.8 nH). It now starts from the valid code
+with the higher IIP3, and test_step_in_starts_from_the_higher_valid_side
+keeps that case.
