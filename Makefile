@@ -1,6 +1,5 @@
 # thetalin build, main job and checks
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
@@ -8,9 +7,25 @@ CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/thetalin_serial.sv
 BUILD := build/rtl
 
-.PHONY: all rtl layout extracted model images trim maps code-sweep test pytest logic-bench logic-report flow-bench signoff clean
+.PHONY: all rtl layout extracted model images trim maps code-sweep test pytest logic-bench logic-report flow-bench signoff clean venv
 
 all: rtl layout trim
+
+# Python environment from requirements.txt, rebuilt when that file is newer.
+# Every Python step runs in it, and its bin folder leads the path so that the
+# sign-off benches' python3 is this one too.
+VENV := .venv
+VENV_READY := $(VENV)/installed-requirements.txt
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+SYSTEM_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	PATH="$(SYSTEM_PATH)" python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r $<
+	cp $< $@
 
 # drawn blocks, one Magic script each, GDS in build/layout
 ifeq ($(PDK_ROOT),)
@@ -51,7 +66,7 @@ extracted: $(EXTRACTED_MERGED)
 $(EXTRACTED_RAW): build/extracted/%.spice: build/layout/%.gds spice/%.spice
 	$(SIGNOFF) extract signoff/$*.toml $*
 
-$(EXTRACTED_MERGED): build/extracted/%_merged.spice: build/extracted/%.spice spice/merge_fingers.py
+$(EXTRACTED_MERGED): build/extracted/%_merged.spice: build/extracted/%.spice spice/merge_fingers.py | $(VENV_READY)
 	$(PYTHON) spice/merge_fingers.py $< $@
 
 # Verilog-A model of the core's devices, for the model and trim benches
@@ -76,26 +91,26 @@ $(BUILD)/thetalin_serial_cosim.inc: $(BUILD)/thetalin_serial_cosim.vvp
 	printf '.model thetalin_serial_rtl d_cosim simulation="ivlng" delay=100p sim_args=["%s"]\n' "$(abspath $<)" > $@
 	printf '.include %s\n' "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" >> $@
 
-spice/lna_dac.spice: spice/lna_dac.py
+spice/lna_dac.spice: spice/lna_dac.py | $(VENV_READY)
 	$(PYTHON) $<
 
 # production trim and IIP3 at typical
-trim: rtl extracted
+trim: rtl extracted $(VENV_READY)
 	$(PYTHON) -m thetalin.iip3_bench --table
 
 # IIP3 against core current for each candidate, and over the codes; outside CI
 CANDIDATES := $(notdir $(wildcard spice/candidates/*))
 maps: $(addprefix map-,design $(CANDIDATES))
 
-map-%_extracted: extracted
+map-%_extracted: extracted $(VENV_READY)
 	mkdir -p doc/maps
 	$(PYTHON) -m thetalin.current_map $* --extracted $(if $(filter design,$*),--slope) --output doc/maps/$*_extracted.rst
 
-map-%:
+map-%: $(VENV_READY)
 	mkdir -p doc/maps
 	$(PYTHON) -m thetalin.current_map $* $(if $(filter design,$*),--slope) --output doc/maps/$*.rst
 
-code-sweep: extracted
+code-sweep: extracted $(VENV_READY)
 	mkdir -p doc/maps
 	$(PYTHON) -m thetalin.code_sweep --extracted --output doc/maps/code_sweep_tt.rst
 
@@ -114,7 +129,7 @@ DATASHEET_NEEDS = @for file in $(DATASHEET_EXTRACTED); do \
 
 .PHONY: datasheet datasheet-ac datasheet-trim datasheet-power datasheet-held datasheet-plots
 
-datasheet: extracted model
+datasheet: extracted model $(VENV_READY)
 	$(MAKE) --no-print-directory datasheet-ac
 	$(MAKE) --no-print-directory datasheet-trim
 	$(MAKE) --no-print-directory datasheet-power
@@ -176,13 +191,13 @@ logic-report: $(BUILD)/tb_thetalin_serial.vvp
 	grep -q "^unknown_outputs = [0-9][0-9]*$$" $(BUILD)/logic.log
 
 # register through the stock OpenROAD flow, results in build/flow
-flow-bench:
+flow-bench: $(VENV_READY)
 	$(PYTHON) flow/flow_bench.py
 
-pytest:
+pytest: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests/python
 
-signoff: rtl layout extracted model
+signoff: rtl layout extracted model $(VENV_READY)
 	@for config in $(CHECKED); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

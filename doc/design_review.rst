@@ -7,8 +7,9 @@ second set of cases (S1, S2) came from a later reading of the plan and the
 specification, and R13 to R19 from the current maps of the first transistor
 circuit and a review of a raised-drain bias. R28 came from a two-tone run
 made apart from the project's measurement code, which agreed with the iip3
-bench on the IM3 levels but not on the rule that judged them. Status is as of the drawn core,
-replica and DAC, simulated from their extracted netlists.
+bench on the IM3 levels but not on the rule that judged them, and R30 and
+R31 from a reading of the signed-off design's reports. Status is as of the
+drawn core, replica and DAC, simulated from their extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +127,8 @@ replica and DAC, simulated from their extracted netlists.
      - iip3held bench, rows iip3_held and im3_slope_held, met (worst
        0.33 dBm, tt at -20 C, slopes 2.93 / 2.88). At ss_cold the held
        code's slopes at 85 C fall to 2.23 / 1.28, and that end is set aside
-       because its IM3 lies below the -20 C end's at both powers (see R28).
+       because its IM3 relative to the tones lies below the -20 C end's at
+       both powers (see R28 and R31).
    * - S2
      - The chip row passes when the serial write has no effect, because every
        code meets the gain row.
@@ -199,11 +201,30 @@ replica and DAC, simulated from their extracted netlists.
        3.5, and its figure is the worse sideband's, in the search, the trim
        row's best of 32, the model bench, the held bench, the code sweep and
        the maps. In the held bench an end whose slopes are out of range is
-       set aside only where its IM3 lies below the other end's at both
-       powers, and otherwise the slope row fails.
+       set aside only where its IM3 relative to the tones lies below the
+       other end's at both powers, and otherwise the slope row fails.
      - pytest cases with one valid and one invalid sideband (search, best
        of 32, intercept) and for the held bench's ends. iip3 bench: code 16
        at tt (4.99 dBm, slopes 3.49 / 3.26), 21 at ss_cold (2.15 dBm,
        3.08 / 2.97), 18 at ff_hot (2.90 dBm, 2.54 / 2.60). Trim row met at
        every corner.
-
+   * - R30
+     - The im3_slope row printed the written code's worse-sideband slope,
+       2.60 at ff_hot, while the lower sideband's 2.54 sat 0.04 from the
+       2.5 limit (and 3.26 at tt against the lower sideband's 3.49).
+     - moderate
+     - The row's figure is the written code's slope farthest from 3 of its
+       two sidebands, as the held row takes. The bench's log keeps both
+       sidebands' slopes.
+     - pytest case of the search with each sideband farthest from 3 in
+       turn, and the im3_slope row at every corner (iip3 bench, extracted):
+       3.49 at tt (3.49 / 3.26), 3.08 at ss_cold (3.08 / 2.97) and 2.54 at
+       ff_hot (2.54 / 2.60).
+   * - R31
+     - The held rule compares each end's single-power IIP3s, which is IM3
+       relative to the tones, while its code, note and row text said IM3.
+     - minor
+     - The code, the note on the held slope and the row's text say "IM3
+       relative to the tones". The relative figure is kept, because the gain
+       moves by about 1.5 dB between -20 and 85 C.
+     - pytest cases of the held rule (tests/python/test_iip3_held.py).

@@ -111,10 +111,12 @@ def held_figure(ends):
     """The end that sets the held IIP3, and the slope row's figure.
 
     The figure is the valid end with the lower IIP3. An end whose slopes are
-    not valid has no intercept, so it is set aside only where its IM3 sits
-    below the figure's at both powers, on the worse sideband of each. Any
-    other end leaves the figure undecided, and its slope farthest from 3 is
-    returned so that the slope row fails.
+    not valid has no intercept, so it is set aside only where its IM3
+    relative to the tones sits below the figure's at both powers, that is
+    where its single-power IIP3 of the worse sideband is the higher at each.
+    Relative IM3 is compared because the gain moves by about 1.5 dB between
+    the ends. Any other end leaves the figure undecided, and its slope
+    farthest from 3 is returned so that the slope row fails.
     """
     valid = [end for end in ends if end.point.valid]
     if not valid:
@@ -127,10 +129,10 @@ def held_figure(ends):
             continue
         below = all(min(end.singles[pin]) > min(figure.singles[pin]) for pin in PINS_DBM)
         if not below:
-            notes.append(f"{end.temperature} C: slopes not valid and IM3 not below the "
+            notes.append(f"{end.temperature} C: slopes not valid and IM3 relative to the tones not below the "
                          f"{figure.temperature} C end's at both powers, undecided")
             return end, end.point.outer_slope, notes
-        notes.append(f"{end.temperature} C: slopes not valid, IM3 below the "
+        notes.append(f"{end.temperature} C: slopes not valid, IM3 relative to the tones below the "
                      f"{figure.temperature} C end's at both powers")
     return figure, figure.point.outer_slope, notes
 
@@ -188,7 +190,8 @@ def main(argv=None):
     print(f"codes measured in turn: {', '.join(str(code) for code in result.codes)}")
     print(f"codes_measured = {len(result.codes)}")
     written = result.intercepts[result.code]
-    print(f"written code {result.code}: {written.sideband} sideband worse, slopes {written.slopes_text()}")
+    print(f"written code {result.code}: {written.sideband} sideband worse, slopes {written.slopes_text()} "
+          f"(lower / upper), the figure the one farthest from 3")
     print(f"trim_code = {result.code}")
     print(f"iip3_dbm = {result.iip3_dbm:.3f}")
     print(f"im3_slope = {result.slope:.3f}")

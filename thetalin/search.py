@@ -60,6 +60,8 @@ class Measurement:
 
 @dataclass
 class TrimResult:
+    """The written code with its worse sideband's IIP3, and its slope farthest from 3."""
+
     code: int
     iip3_dbm: float
     slope: float
@@ -261,7 +263,7 @@ def trim(instrument, pins_dbm=PINS_DBM, budget=CODE_BUDGET, bracket_budget=BRACK
     return TrimResult(
         code=code,
         iip3_dbm=valid[code].iip3_dbm,
-        slope=valid[code].slope,
+        slope=valid[code].outer_slope,
         codes=list(session.codes),
         bracket=sorted(scores),
         log=list(session.log),

@@ -12,12 +12,15 @@ gave IM3 of -98.45 and -93.89 dBm at -35 and -30 dBm at 85 C, against
 -86.21 and -71.43 dBm at -20 C (lower sideband).
 
 Cause: an end whose slopes are out of range has no valid intercept, so its
-IIP3 cannot set the held figure. Its IM3, however, was far lower than the
-other end's at both powers the specification uses.
+IIP3 cannot set the held figure. Its IM3 relative to the tones, however,
+was far lower than the other end's at both powers the specification uses.
 
 Fix: the held figure is the lower valid end's (thetalin/iip3_bench.py). An
-end with slopes out of range is set aside only where its IM3, worse
-sideband, lies below the figure end's at both -35 and -30 dBm. Otherwise, or
+end with slopes out of range is set aside only where its IM3 relative to
+the tones, worse sideband, lies below the figure end's at both -35 and
+-30 dBm. The rule compares each end's single-power IIP3, which is that
+relative level, and not the absolute IM3, because the gain moves by about
+1.5 dB between -20 and 85 C. Otherwise, or
 with no valid end, the slope row gets that end's slope and fails. The
 sign-off run then met both held rows at every corner (0.33, 1.47 and
 0.38 dBm at tt, ss_cold and ff_hot). Only the ss_cold 85 C end was set

@@ -90,6 +90,35 @@ def check_common(result, bench):
     assert len(bench.measured) == len(set(bench.measured)), "a measurement was repeated"
 
 
+class SplitSlopeBench(FakeBench):
+    """As FakeBench, with the lower sideband's slope given apart from the upper's."""
+
+    def __init__(self, table, lower_slopes):
+        super().__init__(table)
+        self.lower_slopes = lower_slopes
+
+    def two_tone(self, pin_dbm):
+        levels = super().two_tone(pin_dbm)
+        _, slope, _ = self.table[self.code]
+        lower = levels.im3_dbm[0] + (self.lower_slopes[self.code] - slope) * (pin_dbm - MIDDLE)
+        return ToneLevels(fund_dbm=levels.fund_dbm, im3_dbm=(lower, levels.im3_dbm[1]))
+
+
+# Slope figure of the written code
+
+@pytest.mark.parametrize("upper, lower", [(3.26, 3.49), (2.60, 2.54), (3.49, 3.26), (2.54, 2.60)])
+def test_written_slope_is_the_one_farthest_from_three(upper, lower):
+    # The tt and ff_hot codes of the extracted blocks, each sideband worse in turn
+    table = [(iip3, upper, gain) for iip3, _, gain in peaked(12)]
+    bench = SplitSlopeBench(table, [lower] * CODES)
+    result = search.trim(bench)
+    point = result.intercepts[result.code]
+    assert point.sideband_slope == pytest.approx((lower, upper), abs=1e-9)
+    assert point.slope == pytest.approx(upper, abs=1e-9)
+    farthest = max((lower, upper), key=lambda slope: abs(slope - 3.0))
+    assert result.slope == pytest.approx(farthest, abs=1e-9)
+
+
 # Register frames
 
 def test_frames_keep_sel_off_and_release_force():

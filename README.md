@@ -27,7 +27,7 @@ Every figure below comes from `signoff run signoff/thetalin.toml`, the run that 
 | Stability, mu over 0.1 to 20 GHz | 1.036 | 1.030 (ss, 85 C) | at least 1 | stab |
 | Trimmed code | 16 | 21 (ss), 18 (ff) | 1 to 30 (project row) | iip3 |
 | IIP3 at the trimmed code (dBm) | 4.99 | 2.15 (ss) | at least -12, -10 at tt (-5 stretch) | iip3 |
-| IM3 slopes at the trimmed code, lower / upper sideband (dB/dB) | 3.49 / 3.26 | 3.08 / 2.97 (ss), 2.54 / 2.60 (ff) | 2.5 to 3.5, both | iip3 |
+| IM3 slopes at the trimmed code, lower / upper sideband (dB/dB); the row takes the one farthest from 3 | 3.49 / 3.26 | 3.08 / 2.97 (ss), 2.54 / 2.60 (ff) | 2.5 to 3.5, both | iip3 |
 | Power at the trimmed code (mW) | 5.96 | | at most 12, at tt | iip3 |
 | IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.33 | 0.33 (tt, -20 C) | at least -12 | iip3held |
 | Test-pin error, 20 times the copy against the core (%) | 0.59 | 2.08 (ss, 85 C) | at most 5 | testpin |
@@ -89,7 +89,7 @@ ven is te and sel 1, ien is te and sel 2. The tester writes sel 0 and releases i
 
 ## Production trim
 
-`thetalin/search.py` brackets the IIP3 peak at -35 dBm per tone in at most six codes, then measures -35 and -30 dBm at the best code and its neighbours. Where a code at the edge is not valid it widens past it, to a code already bracketed where there is one, and steps back in from each valid code found that way, the one with the higher IIP3 first, before it widens further. It writes the highest valid IIP3. It measures at most ten codes. A code is valid only where the IM3 slopes of both sidebands lie within 2.5 to 3.5, and its figure is the worse sideband's. The same rule judges the trim row's best of all 32 codes, the model bench, the held bench, the code sweep and the maps. `thetalin/measure.py` takes the tones and IM3 products from a coherent 100 ns window and extrapolates the 1:1 and 3:1 lines of each sideband to their intercept. `thetalin/frame.py` turns a code and a test select into the register frame, for the search and for the two-tone deck alike. On the simulated tester (`thetalin/iip3_bench.py`) each frame passes through the register RTL in Icarus and sets the DAC inputs of the ngspice two-tone run.
+`thetalin/search.py` brackets the IIP3 peak at -35 dBm per tone in at most six codes, then measures -35 and -30 dBm at the best code and its neighbours. Where a code at the edge is not valid it widens past it, to a code already bracketed where there is one, and steps back in from each valid code found that way, the one with the higher IIP3 first, before it widens further. It writes the highest valid IIP3. It measures at most ten codes. A code is valid only where the IM3 slopes of both sidebands lie within 2.5 to 3.5, and its IIP3 is the worse sideband's. The im3_slope row takes the written code's slope farthest from 3, and the bench's log prints both. The same rule judges the trim row's best of all 32 codes, the model bench, the held bench, the code sweep and the maps. `thetalin/measure.py` takes the tones and IM3 products from a coherent 100 ns window and extrapolates the 1:1 and 3:1 lines of each sideband to their intercept. `thetalin/frame.py` turns a code and a test select into the register frame, for the search and for the two-tone deck alike. On the simulated tester (`thetalin/iip3_bench.py`) each frame passes through the register RTL in Icarus and sets the DAC inputs of the ngspice two-tone run.
 
 ## Core model
 
@@ -97,16 +97,18 @@ ven is te and sel 1, ien is te and sel 2. The tester writes sel 0 and releases i
 
 ## Setup
 
-The project needs ngspice 45, OpenVAF, Icarus Verilog, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib for the datasheet plots), the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends SIGNOFF OPEN.
+These must already be on the machine: ngspice 45, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with its venv module, and the `signoff` command, which is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 ```
-make        # register images, layouts, extracted netlists, then the production trim and IIP3 at typical
+make        # Python environment, register images, layouts, extracted netlists, then the production trim and IIP3 at typical
 make test   # the same builds, pytest, the Icarus register test, then signoff run on every configuration in signoff/
 ```
 
-`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). At tt, with nothing to rebuild, it took 188 s (281 s of CPU) and wrote code 16 at 4.99 dBm.
+Both commands first build the project's Python environment in `.venv` from `requirements.txt` (numpy, pytest, matplotlib), and build it again whenever that file is newer than the environment. Every Python step of the Makefile runs in it, and its `bin` folder leads the path, so the sign-off benches' `python3` is that environment too. The first build needs the Python package registry once.
 
-`.ci/run` installs what is missing, builds a Python environment from `requirements.txt` and runs `make test`. One bench at one corner runs with `signoff sim signoff/thetalin.toml BENCH --corner tt` once `make rtl layout extracted` has built the register images (the chip bench needs them), the GDS and the extracted netlists. Two runs of one bench at once need their own `--out` folders.
+`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). TIMES_OF_THE_FRESH_CLONE
+
+`.ci/run` installs the system packages that the two commands use (make, patch, Python's venv module) where they are missing, checks that the EDA tools are there and runs `make test`. One bench at one corner runs with `signoff sim signoff/thetalin.toml BENCH --corner tt` once `make venv rtl layout extracted` has built the Python environment, the register images (the chip bench needs them), the GDS and the extracted netlists, with `.venv/bin` on the path. Two runs of one bench at once need their own `--out` folders.
 
 Longer records are make targets outside CI, and their reports are committed in `doc/maps/`:
 
