@@ -32,10 +32,11 @@ Xien ien_a vss vss vdd vdd ien sky130_fd_sc_hd__buf_2
 * Tester frame writer
 * Every input stays low until t_power, then sle idles high. rst_n is released
 * at t_reset and one frame (bit 7 clear, sel, code) is written from t_start,
-* MSB first, data changing on the falling edge of sclk.
+* MSB first, data changing on the falling edge of sclk. te is held at
+* te_level from t_power to t_te_end.
 .subckt serial_writer sclk sdata sle rst_n te vss
 + code=1 sel=0 te_level=0 vio=1.8 rsource=50 edge=0.5n period=20n
-+ t_power=50n t_reset=70n t_start=90n
++ t_power=50n t_reset=70n t_start=90n t_te_end=1
 .param word={32*sel + code}
 .func frame_bit(n) {vio*(floor(word/2**n) - 2*floor(word/2**(n + 1)))}
 .func slot(n) {t_start + n*period}
@@ -57,7 +58,8 @@ Vsle sle_source vss PWL(0 0 {t_power} 0 {t_power + edge} {vio}
 + {slot(0) - period/2} {vio} {slot(0) - period/2 + edge} 0
 + {t_latch} 0 {t_latch + edge} {vio})
 Vrst rst_n_source vss PWL(0 0 {t_reset} 0 {t_reset + edge} {vio})
-Vte te_source vss PWL(0 0 {t_power} 0 {t_power + edge} {te_level*vio})
+Vte te_source vss PWL(0 0 {t_power} 0 {t_power + edge} {te_level*vio}
++ {t_te_end} {te_level*vio} {t_te_end + edge} 0)
 
 Rsclk sclk_source sclk {rsource}
 Rsdata sdata_source sdata {rsource}

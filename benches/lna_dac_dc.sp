@@ -9,7 +9,7 @@ Vtrim1 trim1 0 0
 Vtrim2 trim2 0 0
 Vtrim3 trim3 0 0
 Vtrim4 trim4 0 0
-Xdac iref out trim0 trim1 trim2 trim3 trim4 vdd 0 lna_dac
+Xdac iref out trim0 trim1 trim2 trim3 trim4 vdd sleep vdd 0 lna_dac
 
 .control
 op

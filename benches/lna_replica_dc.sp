@@ -4,7 +4,7 @@ Vsupply vdd 0 {vdd}
 Iref vdd feed 150u
 Vreplica feed top 0
 Vcopy vdd icopy 0
-Xreplica top vb icopy 0 lna_replica
+Xreplica top vb icopy 0 0 lna_replica
 
 .control
 op

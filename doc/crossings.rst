@@ -13,10 +13,14 @@ adds two corners to the project's configuration::
 The slow, cold and low-supply crossing (ss, -20 C, 1.62 V) is the signoff
 ss_cold corner itself, so its figures come from the same benches.
 
-All runs below are on the design with Ls of 0.75 nH and Lg of 6.8 nH, with
-lna_core, lna_replica and lna_dac simulated from their extracted layouts.
-The small-signal and test-pin figures are the worst of -20, 27 and 85 C and
-of all 32 codes.
+All runs below are on the design with Ls of 0.75 nH and Lg of 6.8 nH and
+the power-down devices, with lna_core, lna_replica and lna_dac simulated
+from their extracted layouts. The small-signal, test-pin and power-down
+figures are the worst of -20, 27 and 85 C, and the small-signal and test-pin
+figures the worst of all 32 codes. The power-down figures come from the
+powerdown and wakeup benches. Every figure of the earlier rows came out within
+one unit of its last digit of the run before the power-down devices were
+added.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +80,21 @@ of all 32 codes.
      - 2.61 / 2.56
      - 2.71 / 3.26
      - 2.5 to 3.5
+   * - Pin current with en low (uA)
+     - 0.013
+     - 0.134
+     - 0.221
+     - at most 0.5
+   * - Wake-up to 1% of core current, code 31 (us)
+     - 1.49
+     - 1.10
+     - 1.40
+     - at most 2
+   * - Wake-up to the gain within 0.5 dB, code 31 (us)
+     - 1.2
+     - 0.9
+     - 1.1
+     - at most 2
 
 Every block keeps working at the crossings and every row holds. The fast,
 hot, low-supply crossing is where the production search has the least room.

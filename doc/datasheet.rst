@@ -31,7 +31,7 @@ of the core current to an analog test pin.
                                   RB       s  cas
                                   │        Ls  │
     iref ─>[ lna_dac ]── top ─>[ lna_replica ]─┘
-              ^ trim[4:0]           │ vb   │ icopy
+              ^ trim[4:0], en       │ vb   │ icopy
                                     └──>[ lna_testmux ]── atest
                                             ^ ven, ien
     sclk sdata sle rst_n te ─>[ thetalin_serial ]──> trim[4:0] ven ien
@@ -73,6 +73,9 @@ Pins
    * - te
      - in
      - Test enable, gates the test multiplexer
+   * - en
+     - in
+     - Amplifier enable, high for on, low for power-down (the register keeps its contents)
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -113,25 +116,106 @@ Power-up and bias
 
 The part comes up in this order:
 
-#. Apply vdd (1.62 to 1.98 V).
+#. Apply vdd (1.62 to 1.98 V) with en low.
 #. Apply the 20 uA reference current into iref.
-#. Hold rst_n low, then release it. The DAC runs at code 16 with the test
+#. Hold rst_n low, then release it. The register holds code 16 with the test
    pin off.
 #. Write the frame with the trimmed code and sel 0.
-#. Wait 1.5 us for the bias to settle before the part is used.
+#. Take en high and wait 2 us for the bias to settle before the part is used.
 
 The chip bench runs this sequence on the whole circuit, with the register
 RTL in Icarus through d_cosim and the extracted core, replica and DAC. It
-ramps vdd in 20 ns, holds every serial input low until 50 ns, releases
-rst_n at 70 ns and writes code 1 with sel 0 from 90 ns at 20 ns per bit, so
-sle latches the frame at 260 ns. A -30 dBm tone starts 1.5 us after the
-latch, and the gain is taken over a coherent 100 ns window from 1.8 us. The
-bench samples trim4 at 200 ns, where the reset code holds it high, and
-withholds the gain unless the settled core current is within 20% of the
-2.07 mA of code 1, because every code would meet the gain row on its own.
-The gain was 13.43 dB at tt and 13.08 dB at ff_hot, and the core current
-read back was 1.99 to 2.19 mA over the corners (chip bench, every corner,
-extracted).
+ramps vdd in 20 ns with en low, holds every serial input low until 50 ns,
+releases rst_n at 70 ns and writes code 1 with sel 2 and te high from 90 ns
+at 20 ns per bit, so sle latches the frame at 260 ns. te falls at 450 ns,
+en rises at 500 ns, a -30 dBm tone starts 2.06 us after it, and the gain is
+taken over a coherent 100 ns window from 2.6 us. The bench samples trim4 at
+200 ns, where the reset code holds it high, and withholds the gain unless
+the settled core current is within 20% of the 2.07 mA of code 1, because
+every code would meet the gain row on its own. The gain was 13.44 dB at tt
+and 13.12 dB at ff_hot, and the core current read back was 1.97 to
+2.21 mA over the corners (chip bench, every corner, extracted).
+
+Power-down
+----------
+
+With en low the amplifier draws no bias current while vdd and the register
+stay up. The DAC opens the path from iref with an 8/0.15 um nfet in series
+with its reference diode, holds the gates of its NMOS mirror at vss and
+pulls the gates of its PMOS units to vdd, so it sources nothing. The SoC's
+reference then sits at its compliance with no current. The replica pulls
+top and vb to vss with two minimum nfets, so the core's cascode gate is at
+0 V and its stack leaks a few nA. The register is not reset by en, so the
+part wakes at the code it holds, and a frame written while en is low takes
+effect at wake-up.
+
+To power down, take en low. To wake up, take en high and wait 2 us before
+the part is used. The DAC's mirror restarts first, then its PMOS gate node
+(about 100 pF at code 31) is pulled down from vdd by the 100 uA of the
+mirror, then top charges and the gate of M1 follows vb through RB. Code 31
+wakes slowest, because every PMOS unit's gate is then on the node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Pin current with en low, sum of vdd, iref, atest and en, -20 / 27 / 85 C (nA)
+     - 10.0 / 10.6 / 39.0
+     - 8.3 / 8.6 / 13.3
+     - 12.0 / 26.2 / 221.5
+   * - Core stack current with en low, worst of -20, 27 and 85 C (nA)
+     - 11.2
+     - 6.4
+     - 32.7
+   * - top and vb with en low, worst of -20, 27 and 85 C (uV)
+     - 13.1 and 6.8
+     - 15.2 and 8.6
+     - 10.9 and 6.2
+   * - Wake-up to the core current within 1%, code 31, worst of -20, 27 and 85 C (us)
+     - 1.26
+     - 1.49
+     - 1.06
+   * - Wake-up to the gain within 0.5 dB, code 31, worst of -20, 27 and 85 C (us)
+     - 1.0
+     - 1.2
+     - 0.9
+   * - Core current 5 us after wake-up against before sleep, code 31 (%)
+     - 0
+     - 0
+     - 0
+
+The limits are 0.5 uA for the pin current, 10 mV for top and vb, 2 us for
+both wake-up times and 2% for the current after wake-up. The figures come
+from the powerdown and wakeup benches on the extracted core, replica and
+DAC. The powerdown deck drives iref from a pfet mirror on its own supply
+(benches/soc_reference.spice), so an open pin rises to its compliance, and
+it holds atest at vdd with te low. It takes the pin currents from a
+transient, averaged over the tenth microsecond after en fell, and reads the
+wake-up from the same transient. The core current after wake-up agreed with
+its value before sleep to every printed digit. The wakeup deck reads the
+gain of a -40 dBm tone over 20 cycles every 100 ns after en rises, with a
+fixed 20 ps step, and compares it with a run that starts awake. The time
+given is the first window from which every later one lies within 0.5 dB.
+
+The register stays powered while asleep, and its leakage is not in the
+decks. The flow bench takes it from OpenSTA's power report of the routed
+register at the kit's fast, hot Liberty corner (ff, 100 C, 1.95 V):
+0.481 uA (flow bench). The flow maps the register for low leakage: the
+clock tree is built from clkbuf_1, the flops with an enable are scan flops
+whose scan input replaces a separate multiplexer, and the ports are not
+buffered. The stock settings gave 0.890 uA. Because the flop mapping is the
+project's own, the flow bench also runs the register's testbench on the
+routed netlist with the kit's cell models (420 checks passed).
+
+The chip bench runs the mode changes on the whole circuit at every corner.
+en is low from power-up, and the tester writes code 1 with sel 2 and te
+high while the part is asleep. The test pin, held at vdd, then carried
+0.015 uA with the copy current selected (chip bench, tt, extracted). te
+falls at 450 ns and en rises at 500 ns, and the gain is read 2.1 us later.
 
 Production trim
 ---------------
@@ -185,9 +269,9 @@ code from DC sweeps of the extracted core about that code's bias point, and
 take its capacitances, their slopes with vgs and its drain noise from .ac and
 .noise runs of the same core. The DAC becomes its output current and
 admittance at the code, while the replica, the test multiplexer and the
-passives stay as they are. One two-tone run then took 7 to 10 s against
-about 35 s on transistors (model bench, every corner, wall time beside the
-other benches of the sign-off run).
+passives stay as they are. One two-tone run at code 15 then took 4.2 to
+9.1 s against 14 to 33 s on transistors (model bench, one signoff sim of
+each corner, wall time with other runs beside it).
 
 .. list-table::
    :header-rows: 1
@@ -201,43 +285,43 @@ other benches of the sign-off run).
      - NF, transistors / model (dB)
    * - tt
      - 0
-     - -5.10
-     - -5.75
+     - -5.11
+     - -5.74
      - 13.32 / 13.14
      - -22.65 / -22.22
      - 2.99 / 3.17
    * - tt
      - 15
-     - 5.25
-     - 4.19
-     - 14.97 / 14.79
+     - 5.24
+     - 4.15
+     - 14.97 / 14.80
      - -17.20 / -17.18
      - 2.42 / 2.60
    * - tt
      - 31
      - 0.99
-     - 2.31
+     - 2.32
      - 15.88 / 15.71
      - -14.28 / -14.28
      - 2.14 / 2.30
    * - ss_cold
      - 0
      - -6.31
-     - -6.78
+     - -6.82
      - 13.57 / 13.41
      - -19.35 / -19.28
      - 2.48 / 2.65
    * - ss_cold
      - 15
      - 1.25
-     - 0.60
+     - 0.50
      - 15.17 / 15.01
      - -15.08 / -15.17
      - 2.02 / 2.18
    * - ss_cold
      - 31
-     - 1.22
-     - 2.57
+     - 1.21
+     - 2.65
      - 16.04 / 15.91
      - -12.72 / -12.80
      - 1.79 / 1.92
@@ -246,7 +330,7 @@ other benches of the sign-off run).
      - -4.35
      - -4.98
      - 12.96 / 12.76
-     - -27.26 / -25.83
+     - -27.26 / -25.82
      - 3.61 / 3.79
    * - ff_hot
      - 15
@@ -266,9 +350,9 @@ other benches of the sign-off run).
 Gain, S11 and NF are at 2.44 GHz at the corner's own temperature, from the
 model bench (extracted blocks for the transistors). The model is within
 1.5 dB at the three codes, but its peak is not where the transistors' is.
-At tt its curve has one maximum, at code 19 (+7.90 dBm, with IM3 slopes
-outside the valid range), and its best valid code is 22 (+5.15 dBm, trim
-bench), while the transistors' code sweep peaks at code 15 (+5.25 dBm, also
+At tt its curve has one maximum, at code 19 (+7.85 dBm, with IM3 slopes
+outside the valid range), and its best valid code is 22 (+5.19 dBm, trim
+bench), while the transistors' code sweep peaks at code 15 (+5.24 dBm, also
 outside) and has its best valid code at 16 (+4.99 dBm) (`make code-sweep`),
 so a code trimmed on the model would be about four codes high on silicon. The model serves the trim row, which
 judges the search against the model's own best code, and the datasheet's
@@ -334,7 +418,7 @@ yet.
      - at least 10
      - ac bench, every corner
    * - Gain at the trimmed code 16 (dB)
-     - 15.05
+     - 15.06
      - not recorded
      - not recorded
      - at most 14 (plan, open)
@@ -400,11 +484,11 @@ yet.
      - at most 5
      - testpin bench, every corner
    * - Test-pin error, sigma of 20 mismatch samples (%)
-     - 2.96
-     - 2.34 (ff)
-     - 3.58 (ss)
+     - 3.49
+     - 3.01 (ff)
+     - 4.00 (ss)
      - reported
-     - testpin bench, every corner
+     - testpin bench, every corner (ss and ff from the samples' run logs)
    * - Core current at code 0 (mA)
      - 2.01
      - 1.93
@@ -418,9 +502,9 @@ yet.
      - 3.6 to 4.4
      - testpin bench, every corner
    * - Smallest step between codes, 20 mismatch samples (uA)
-     - 58.8
-     - 56.4 (ss)
-     - 67.5
+     - 57.9
+     - 55.8 (ss)
+     - 67.3
      - at least 1
      - testpin bench, every corner
    * - Replica stack top at code 31 (V)
@@ -429,22 +513,22 @@ yet.
      - 1.01 (ss, -20 C, 1.62 V)
      - at most 1.25
      - testpin bench, every corner
-   * - Whole circuit, code 1 over the serial port, gain (dB)
-     - 13.43
-     - 13.08 (ff_hot)
-     - 13.67 (ss_cold)
+   * - Whole circuit, code 1 over the serial port while asleep, gain 2 us after wake-up (dB)
+     - 13.44
+     - 13.12 (ff_hot)
+     - 13.63 (ss_cold)
      - at least 10
      - chip bench, every corner
    * - Model IIP3 against transistors, worst of codes 0, 15 and 31 (dB)
-     - 1.31
+     - 1.33
      - 0.88 (ff_hot)
-     - 1.36 (ss_cold)
+     - 1.44 (ss_cold)
      - at most 1.5
      - model bench, every corner
    * - IIP3 at the procedure's code below the best of all 32 codes, model (dB)
      - 0
      - 0 (tt)
-     - 0.016 (ss_cold)
+     - 0.038 (ss_cold)
      - at most 1.0
      - trim bench, every corner
    * - Register routing violations after the stock flow
@@ -454,17 +538,47 @@ yet.
      - 0
      - flow bench
    * - Register worst setup slack, slow and fast, 5% derate (ns)
-     - 7.13
+     - 7.85
      - 
      - 
      - at least 0
      - flow bench
    * - Register worst hold slack, slow and fast, 5% derate (ns)
-     - 0.159
+     - 0.196
      - 
      - 
      - at least 0
      - flow bench
+   * - Register testbench on the routed netlist, failed or unknown outputs
+     - 0
+     - 
+     - 
+     - 0
+     - flow bench
+   * - Register leakage at ff, 100 C, 1.95 V (uA)
+     - 0.481
+     - 
+     - 
+     - at most 0.5
+     - flow bench
+   * - Pin current with en low (uA)
+     - 0.011
+     - 0.008 (ss, -20 C)
+     - 0.221 (ff, 85 C)
+     - at most 0.5
+     - powerdown bench, every corner
+   * - Wake-up to 1% of core current, code 31 (us)
+     - 1.24
+     - 1.04 (ff, 85 C)
+     - 1.49 (ss, -20 C)
+     - at most 2
+     - powerdown bench, every corner
+   * - Wake-up to the gain within 0.5 dB, code 31 (us)
+     - 1.0
+     - 0.8 (ff, 85 C)
+     - 1.2 (ss)
+     - at most 2
+     - wakeup bench, every corner
 
 The gain at the trimmed code is over the 14 dB that the plan set to hold the
 swing at the off mixer switch. At the fast, hot, high-resistance crossing
@@ -568,8 +682,8 @@ The held sweep keeps code 16, the code that the search writes at tt and
      - upper
      - yes
    * - 0
-     - 1.94
-     - 3.04 / 2.96
+     - 1.93
+     - 3.04 / 2.95
      - upper
      - yes
    * - 27
@@ -607,9 +721,9 @@ GDS of `make layout`.
 .. figure:: images/lna_replica.png
    :width: 50%
 
-   lna_replica, 37.9 by 25.1 um.
+   lna_replica, 38.9 by 25.1 um.
 
 .. figure:: images/lna_dac.png
    :width: 50%
 
-   lna_dac, 144.6 by 232.7 um.
+   lna_dac, 147.8 by 232.7 um.

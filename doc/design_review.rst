@@ -5,7 +5,8 @@ The plan was broken by working concrete cases through it before any circuit
 was drawn. Each finding is kept below with the run that covers it now. A
 second set of cases (S1, S2) came from a later reading of the plan and the
 specification, and R13 to R19 from the current maps of the first transistor
-circuit and a review of a raised-drain bias. R28 came from a two-tone run
+circuit and a review of a raised-drain bias. R24, R27 and R29 are
+the cases of the power-down mode. R28 came from a two-tone run
 made apart from the project's measurement code, which agreed with the iip3
 bench on the IM3 levels but not on the rule that judged them, and R30 and
 R31 from a reading of the signed-off design's reports. Status is as of the
@@ -54,8 +55,10 @@ drawn core, replica and DAC, simulated from their extracted netlists.
      - serious
      - Fifth-order fit in vgs with vds cross terms.
      - model_iip3 row (model bench), met at every corner on the drawn
-       blocks: worst of codes 0, 15 and 31 is 1.31 dB at tt, 1.36 dB at
-       ss_cold and 0.88 dB at ff_hot. The expansion also carries the body
+       blocks: worst of codes 0, 15 and 31 is 1.33 dB at tt, 1.44 dB at
+       ss_cold and 0.88 dB at ff_hot. The ss_cold figure lies 0.06 dB under
+       the limit, less than the simulation's own accuracy, so that margin
+       counts as none. The expansion also carries the body
        terms and the capacitances' slopes with vgs (see the note on the
        model fit).
    * - R5
@@ -114,9 +117,9 @@ drawn core, replica and DAC, simulated from their extracted netlists.
    * - R12
      - The gate node settles to 0.1% in about 0.94 us at ss.
      - minor
-     - RB of 5 to 10 kohm (9.5 kohm at tt), 1.5 us of settling in the chip
-       bench.
-     - chip bench at every corner, met (13.08 dB at ff, 13.43 dB at tt).
+     - RB of 5 to 10 kohm (9.5 kohm at tt). The chip bench wakes the part
+       and reads the gain 2.06 us after en rises.
+     - chip bench at every corner, met (13.12 dB at ff, 13.44 dB at tt).
    * - S1
      - A part trimmed once at the tester's temperature can sit several codes
        off its peak at -20 or 85 C, while the iip3 bench trims again at each
@@ -136,7 +139,8 @@ drawn core, replica and DAC, simulated from their extracted netlists.
      - The chip bench writes code 1 and gives no gain unless the settled core
        current is within 20% of 2.07 mA (code 16 and reversed bits give
        3.02 mA at tt).
-     - chip bench at every corner, met (1.99 to 2.19 mA read back).
+     - chip bench at every corner, met (1.97 to 2.21 mA read back after a
+       write made while asleep).
    * - R13
      - The first circuit's IIP3 peak lies near 8.2 mA, above the 2 to 4 mA
        of the codes, so the search writes code 31 and the trim does nothing
@@ -190,8 +194,54 @@ drawn core, replica and DAC, simulated from their extracted netlists.
      - The design's extracted map has one maximum between 1.1 and 9.7 mA.
      - The 32-code sweep at tt, and the trim row (trim bench, the search on
        the model against the best of all 32 codes), met at every corner:
-       0 dB at tt, 0.016 dB at ss_cold and 0 dB at ff_hot. The model's
+       0 dB at tt, 0.038 dB at ss_cold and 0 dB at ff_hot. The model's
        curve at tt has one maximum, at code 19.
+   * - R24
+     - Power-down leaves the reference running. With en low the 20 uA of
+       iref still flows through the reference diode, and the register's
+       flops leak about 0.5 uA at the kit's fast, hot Liberty corner, which
+       the decks cannot see.
+     - serious
+     - An 8/0.15 um nfet in series with the reference diode opens iref with
+       en low, and the sleep_current row sums the currents of vdd, iref,
+       atest and en. The powerdown deck feeds iref from a pfet mirror, so an
+       open pin rises to its compliance. The flow bench reads the register's
+       leakage from OpenSTA's power report at ff, 100 C, 1.95 V. The flow
+       settings were changed for leakage (a clkbuf_1 clock tree, scan flops
+       for the flops with an enable, no port buffers and no non-inverting
+       gates), and the flow_netlist row runs the register's testbench on
+       the routed netlist to cover the new flop mapping.
+     - sleep_current row at every corner and temperature, worst 0.22 uA
+       (ff_hot, 85 C), with at most 31 pA into iref (powerdown bench,
+       extracted). register_leakage row 0.481 uA (flow bench), from
+       0.890 uA with the stock settings. flow_netlist row, 420 checks
+       passed. The planted fault that straps the DAC's en input to vdd is
+       caught by the sleep_current row.
+   * - R27
+     - The wake-up sum was optimistic. 1% of current takes about 6.5 time
+       constants of the gate node, and the restart of the reference and
+       mirror comes on top.
+     - moderate
+     - The wake-up runs at code 31, where the PMOS gate node is largest, at
+       every corner and temperature, which includes ss, -20 C, 1.62 V. The
+       current is read from a transient and the gain from a -40 dBm tone
+       every 100 ns.
+     - wake_current and wake_gain rows, met at every corner and
+       temperature. Worst 1.49 us for the current and 1.2 us for the gain,
+       both at ss_cold (powerdown and wakeup benches, extracted).
+   * - R29
+     - The larger RB (9.5 kohm) lengthens the wake-up of the gate node.
+     - moderate
+     - RB stays at 9.5 kohm for the noise-figure stretch row. The reference
+       switch is sized so that the reference still gets its 20 uA from a
+       mirror at ss, -20 C, 1.62 V (see the note on the reference switch).
+       The PMOS gate node, pulled down from vdd by the 100 uA mirror, is
+       within 1% of its settled gate voltage 0.67 us after en rose there,
+       and the replica and the gate node of M1 take the remaining 0.82 us
+       to 1% of current.
+     - wake_current row at ss_cold, -20 C: 1.49 us against 2 us, with the
+       PMOS gate node's time printed beside it (powerdown bench,
+       extracted).
    * - R28
      - The written code's figure rested on one sideband while the other
        sideband's IM3 slope was out of range (code 15 at tt, lower sideband

@@ -1,4 +1,4 @@
-"""Stock OpenROAD flow on the serial register, then its routing and slack figures."""
+"""Stock OpenROAD flow on the serial register, then its routing, slack and leakage figures and a netlist test."""
 
 import json
 import os
@@ -14,8 +14,10 @@ TMPDIR_LIMIT = 35
 FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow" / "orfs"
 DESIGN = "sky130hd/thetalin_serial/base"
+TESTBENCH = ROOT / "tests" / "rtl" / "tb_thetalin_serial.sv"
 
 NUMBER = r"-?\d+(?:\.\d+)?"
+SCIENTIFIC = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 
 def fail(message):
@@ -100,7 +102,7 @@ def route_violations():
     return count
 
 
-def corner_slacks(env, corner, liberty, threads):
+def corner_report(env, corner, liberty, threads):
     results = WORK / "results" / DESIGN
     env = dict(env)
     env.update({
@@ -120,7 +122,10 @@ def corner_slacks(env, corner, liberty, threads):
         fail(f"OpenROAD exited with {result.returncode} at the {corner} corner, see {log_path}")
     if re.search(r"^\[ERROR", text, re.MULTILINE):
         fail(f"OpenROAD reported an error at the {corner} corner, see {log_path}")
+    return log_path, text
 
+
+def corner_slacks(corner, log_path, text):
     slacks = {}
     for kind in ("setup", "hold"):
         found = re.findall(rf"^corner_{kind}_slack ({NUMBER})$", text, re.MULTILINE)
@@ -132,6 +137,67 @@ def corner_slacks(env, corner, liberty, threads):
             fail(f"{kind} slack {value} at the {corner} corner means no timed path")
         slacks[kind] = value
     return slacks
+
+
+def corner_leakage(corner, log_path, text):
+    header = re.findall(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$\n"
+                        r"^\s+Power\s+Power\s+Power\s+Power \(Watts\)\s*$",
+                        text, re.MULTILINE)
+    if len(header) != 1:
+        fail(f"no single power report in watts in {log_path}")
+    rows = re.findall(rf"^Total\s+({SCIENTIFIC})\s+({SCIENTIFIC})\s+({SCIENTIFIC})"
+                      rf"\s+({SCIENTIFIC})\s+{NUMBER}%\s*$", text, re.MULTILINE)
+    if len(rows) != 1:
+        fail(f"no single Total row in the power report of {log_path}")
+    leakage = float(rows[0][2])
+    if not leakage > 0:
+        fail(f"leakage {rows[0][2]} W at the {corner} corner is not positive, see {log_path}")
+    return leakage
+
+
+def supply_voltage(liberty):
+    found = re.findall(rf"^\s*nom_voltage\s*:\s*({NUMBER})\s*;", liberty.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        fail(f"no single nom_voltage in {liberty}")
+    voltage = float(found[0])
+    if not voltage > 0:
+        fail(f"nom_voltage {voltage} of {liberty} is not positive")
+
+    # Corner names end in the supply (1v95), which must match the library's own.
+    named = re.search(r"_(\d+)v(\d+)\.lib$", liberty.name)
+    if named and abs(float(f"{named[1]}.{named[2]}") - voltage) > 1e-6:
+        fail(f"{liberty.name} is named for another supply than its nom_voltage {voltage} V")
+    return voltage
+
+
+def netlist_failures(env):
+    """The register's own testbench on the routed netlist, with the kit's cell models."""
+    cells = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    netlist = WORK / "results" / DESIGN / "6_final.v"
+    for path in (cells / "primitives.v", cells / "sky130_fd_sc_hd.v", netlist, TESTBENCH):
+        if not path.is_file():
+            fail(f"missing {path}")
+    image = WORK / "netlist_test.vvp"
+    log_path = WORK / "netlist_test.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(
+            ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(image),
+             str(cells / "primitives.v"), str(cells / "sky130_fd_sc_hd.v"), str(netlist), str(TESTBENCH)],
+            env=env, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            fail(f"iverilog exited with {result.returncode} on the routed netlist, see {log_path}")
+        # The testbench stops with a fatal error after it has printed its counts
+        # when a check fails, so the counts decide and not the exit code.
+        subprocess.run(["vvp", "-n", str(image)], env=env, stdin=subprocess.DEVNULL,
+                       stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text()
+    counts = {}
+    for name in ("failures", "unknown_outputs"):
+        found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            fail(f"no single {name} count in {log_path}")
+        counts[name] = int(found[0])
+    return counts["failures"] + counts["unknown_outputs"]
 
 
 def main():
@@ -147,7 +213,7 @@ def main():
         env = environment(temporary)
 
         corners = {corner: Path(flow_setting(env, flow_home, f"{corner.upper()}_LIB_FILES"))
-                   for corner in ("slow", "fast")}
+                   for corner in ("slow", "fast", "leakage")}
         for liberty in corners.values():
             if not liberty.is_file():
                 fail(f"missing {liberty}")
@@ -155,12 +221,20 @@ def main():
 
         flow_make(env, flow_home, ["finish"], WORK / "flow.log")
         violations = route_violations()
-        slacks = [corner_slacks(env, corner, liberty, threads)
-                  for corner, liberty in corners.items()]
+        reports = {corner: corner_report(env, corner, liberty, threads)
+                   for corner, liberty in corners.items()}
+        netlist = netlist_failures(env)
+
+    slacks = [corner_slacks(corner, *reports[corner]) for corner in ("slow", "fast")]
+    currents = {corner: corner_leakage(corner, *reports[corner]) / supply_voltage(corners[corner]) * 1e6
+                for corner in ("leakage", "fast")}
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {min(item['setup'] for item in slacks):.4f}")
     print(f"hold_slack_ns = {min(item['hold'] for item in slacks):.4f}")
+    print(f"leakage_ua = {currents['leakage']:.4g}")
+    print(f"leakage_fast_cold_ua = {currents['fast']:.4g}")
+    print(f"netlist_failures = {netlist}")
 
 
 if __name__ == "__main__":

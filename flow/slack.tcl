@@ -1,4 +1,4 @@
-# Worst slacks of the routed register at one corner
+# Worst slacks and power of the routed register at one corner
 
 foreach name {LIBERTY ODB SPEF SDC} {
   if {![info exists ::env(SLACK_$name)] || ![file readable $::env(SLACK_$name)]} {
@@ -25,3 +25,8 @@ if {![check_setup -verbose]} {
 
 puts "corner_setup_slack [format %.4f [sta::worst_slack -max]]"
 puts "corner_hold_slack [format %.4f [sta::worst_slack -min]]"
+
+# Power
+# The Liberty gives leakage for each input state, so the total depends on
+# OpenSTA's default activity. Four digits keep the figure from rounding.
+report_power -digits 4

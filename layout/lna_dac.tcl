@@ -1,4 +1,4 @@
-# lna_dac: PMOS unit array, NMOS mirror row and gate switches, drawn from the kit's generators
+# lna_dac: PMOS unit array, NMOS mirror row, gate switches and power-down group, drawn from the kit's generators
 
 source [file join [file dirname [file normalize [info script]]] common draw.tcl]
 
@@ -55,22 +55,23 @@ set switch_params {topc 0 botc 1 viagl 100}
 device lna_dac_nsw sky130_fd_pr__nfet_01v8 [dict merge $switch_params {w 0.42 l 0.15}]
 device lna_dac_psw sky130_fd_pr__pfet_01v8 [dict merge $switch_params {w 0.42 l 0.15}]
 device lna_dac_pinv sky130_fd_pr__pfet_01v8 [dict merge $switch_params {w 0.84 l 0.15}]
+device lna_dac_nen sky130_fd_pr__nfet_01v8 [dict merge $switch_params {w 8 l 0.15}]
 # Gate contact height in each switch cell, as the generator places it
-set gate_pad {lna_dac_nsw -0.33 lna_dac_psw -0.35 lna_dac_pinv -0.56}
+set gate_pad {lna_dac_nsw -0.33 lna_dac_psw -0.35 lna_dac_pinv -0.56 lna_dac_nen -4.12}
 
 load lna_dac -silent
 
 # Floorplan
 set unit_y [expr {2 * $pmos_ring_y}]
-set switch_x 20.0
+set switch_x 23.2
 set switch_y 3.2
 set mirror_y [expr {$switch_y + 21.0}]
-set array_x 22.86
+set array_x 26.06
 set array_y [expr {$mirror_y + 22.6}]
 set switch_pitch 4.0
 
 # Vertical m3 buses on the left, one per net
-set buses {vss vdd iref pbias out gate0 gate1 gate2 gate3 gate4}
+set buses {vss vdd iref pbias out gate0 gate1 gate2 gate3 gate4 en sleep}
 set bus_top [expr {$array_y + 10 * $unit_y + 9.3}]
 foreach net $buses {
     set x [expr {0.8 + 1.6 * [lsearch $buses $net]}]
@@ -149,9 +150,9 @@ rail vdd [expr {$array_y + ($rows - 0.5) * $unit_y}] $array_end
 set mirror_plan XMMMRMMMMRMMMX
 set mirror_x [expr {$array_x + 3 * $unit_x}]
 set mirror_end [expr {$mirror_x + 6.5 * $unit_x}]
-set nmos_tracks {iref 0.8 pbias 0.0 vss -0.8}
-foreach {net offset} $nmos_tracks {
-    track $net [expr {$mirror_y + $offset}] $mirror_end
+set nmos_tracks {nref 0.8 pbias 0.0 vss -0.8}
+foreach net {pbias vss} {
+    track $net [expr {$mirror_y + [dict get $nmos_tracks $net]}] $mirror_end
 }
 foreach side {1 -1} {
     rail vss [expr {$mirror_y + $side * $nmos_ring_y}] $mirror_end
@@ -162,14 +163,53 @@ for {set pair 0} {$pair < 7} {incr pair} {
     via1 $x [expr {$mirror_y + [dict get $nmos_tracks vss]}]
     foreach side {-1 1} unit [list [expr {2 * $pair}] [expr {2 * $pair + 1}]] {
         switch [string index $mirror_plan $unit] {
-            R {set drain iref; set gate iref}
-            M {set drain pbias; set gate iref}
+            R {set drain nref; set gate nref}
+            M {set drain pbias; set gate nref}
             X {set drain vss; set gate vss}
         }
         via1 [expr {$x + $side * $strap_x}] [expr {$mirror_y + [dict get $nmos_tracks $drain]}]
         drop [expr {$x + $side * $finger_x}] [expr {$mirror_y + $nmos_gate_y}] [expr {$mirror_y + [dict get $nmos_tracks $gate]}]
     }
 }
+
+# Power-down group in the gap left of the mirror row, on the row's own tracks.
+# Drains, sources and rings go up to their tracks and gates down, as in the
+# switch slices. The second sleep track feeds the XNOFF gate from the bus.
+set group_x $switch_x
+set group_y [expr {$mirror_y - 2.2}]
+set group_tracks [dict merge $nmos_tracks {iref 1.6 vdd 2.4 sleep 3.2 en -4.4 sleep_low -5.2}]
+proc group_device {cell slot y drain source gate ring} {
+    global group_x switch_pitch mirror_y group_tracks gate_pad
+    set x [expr {$group_x + $slot * $switch_pitch}]
+    place $cell $x $y
+    foreach {net dx from} [list $drain -0.22 $y $source 0.22 $y $ring -0.79 $y \
+                               $gate 0 [expr {$y + [dict get $gate_pad $cell]}]] {
+        drop [expr {$x + $dx}] $from [expr {$mirror_y + [dict get $group_tracks $net]}]
+    }
+    return $x
+}
+
+# XNEN takes the slot nearest the buses, so the iref pin's wire stops at its
+# drain and the row's nref track starts at its source. It sits 3.2 um higher
+# than the small devices so that its 8 um strips span the tracks above and its
+# gate pad stays clear of the en track below.
+set enable_x [group_device lna_dac_nen 0 [expr {$group_y + 3.2}] iref nref en vss]
+# XNOFF beside it, so its drain lands on the nref track next to the XNEN source
+set off_x [group_device lna_dac_nsw 1 $group_y nref vss sleep_low vss]
+# XPON on the pbias track that already passes here, adding only a via to pbias
+group_device lna_dac_psw 2 $group_y pbias vdd en vdd
+# Inverter in the last slots, as only en and sleep run the extra length to it
+group_device lna_dac_nsw 3 $group_y sleep vss en vss
+set group_end [group_device lna_dac_pinv 4 $group_y sleep vdd en vdd]
+
+# Group tracks
+track iref [expr {$mirror_y + [dict get $group_tracks iref]}] $enable_x
+set nref_y [expr {$mirror_y + [dict get $group_tracks nref]}]
+rect m2 $enable_x [expr {$nref_y - 0.2}] $mirror_end [expr {$nref_y + 0.2}]
+foreach net {vdd sleep en} {
+    track $net [expr {$mirror_y + [dict get $group_tracks $net]}] [expr {$group_end + 0.5}]
+}
+track sleep [expr {$mirror_y + [dict get $group_tracks sleep_low]}] [expr {$off_x + 0.5}]
 
 # Gate switches, one slice per bit with the inverter, the transmission gate and
 # the pull-up. Each device is listed as cell, drain, source, gate and ring net.
@@ -216,7 +256,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 
 # Port labels on the buses
-bus_labels {vss vdd iref out} $bus_x $bus_top 0.3 0.8
+bus_labels {vss vdd iref out en sleep} $bus_x $bus_top 0.3 0.8
 
 gds write lna_dac
 quit -noprompt

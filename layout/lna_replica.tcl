@@ -8,6 +8,8 @@ set input_length 0.15
 set input_fingers 5
 set resistor_width 4.0
 set resistor_length 2.05
+set pull_width 0.42
+set pull_length 0.15
 
 source [file join [file dirname [file normalize [info script]]] common draw.tcl]
 
@@ -69,7 +71,7 @@ proc islands {plan} {
     return $runs
 }
 
-# Every island and the resistor are drawn before the top cell is opened
+# Every island, the resistor and the pull-down are drawn before the top cell is opened
 set per_row [expr {$cascode_fingers / 2}]
 set cascode_plans [list [pattern $per_row 2 0] [pattern $per_row 2 1]]
 set input_plan [pattern $input_fingers 1 0]
@@ -82,6 +84,7 @@ foreach run [islands $input_plan] {
     transistor nfet_01v8_lvt $input_length [lindex $run 1]
 }
 device lna_replica_res sky130_fd_pr__res_generic_po [list w $resistor_width l $resistor_length]
+device lna_replica_pull sky130_fd_pr__nfet_01v8 [list w $pull_width l $pull_length nf 1 botc 0]
 
 load lna_replica -silent
 
@@ -103,7 +106,7 @@ set input_gap 0.4
 set resistor_gap 0.6
 set group_gap 1.0
 
-set buses {top vb icopy xc vss}
+set buses {top vb icopy xc vss sleep}
 set bus_pitch 1.0
 set ring_left [expr {[llength $buses] * $bus_pitch + 0.6}]
 set inner_left [expr {$ring_left + $upper_band + $clearance}]
@@ -228,7 +231,7 @@ ring $ring_left 0 [expr {$ring_right + $lower_band}] [expr {$lower_top + $lower_
 ring $ring_left $upper_bottom [expr {$ring_right + $upper_band}] $upper_top \
     $upper_band mvpsd mvpsc
 
-# Vertical m3 buses on the left, one per net that leaves a band
+# Vertical m3 buses on the left, one per net that leaves a band and one for sleep
 set bus_top $upper_top
 foreach net $buses {
     set x [expr {0.5 + $bus_pitch * [lsearch $buses $net]}]
@@ -278,8 +281,47 @@ foreach {y band} [list [expr {$lower_band / 2}] $lower_band \
     tap vss $y
 }
 
+# Power-down pulls, placed under the top and vb buses with each drain taken
+# straight up to its bus. This keeps the wire added to the two bias nodes to a
+# pair of vias and puts the long run on sleep, which is slow.
+set pull_track [expr {$lower_top + $lower_band / 2}]
+set pull_y [expr {$pull_track + 0.5}]
+
+# Pull cell from its origin: column offset, contact row, gate pad
+set pull_column 0.22
+set pull_contact -0.155
+set pull_gate 0.33
+
+# Via2 is set above via1, not on it, because Magic's stacked contact fails the
+# via2.5 enclosure rule.
+proc riser {net y} {
+    global bus_x
+    set x [dict get $bus_x $net]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.52}]
+    landing $x $y
+    tap $net [expr {$y + 0.32}]
+}
+
+foreach net {top vb} {
+    set drain_x [dict get $bus_x $net]
+    set source_x [expr {$drain_x + 2 * $pull_column}]
+    place lna_replica_pull [expr {$drain_x + $pull_column}] [expr {$pull_y - $pull_contact}]
+    riser $net $pull_y
+
+    # Source down onto the vss track of the ring's top side
+    rect m1 [expr {$source_x - 0.13}] $pull_track [expr {$source_x + 0.13}] $pull_y
+    landing $source_x $pull_track
+}
+
+# Gate pads joined on m1 and carried to the sleep bus
+set gate_y [expr {$pull_y - $pull_contact + $pull_gate}]
+set sleep_x [dict get $bus_x sleep]
+rect m1 [expr {[dict get $bus_x top] + $pull_column - 0.145}] [expr {$gate_y - 0.115}] \
+    [expr {$sleep_x + 0.13}] [expr {$gate_y + 0.115}]
+riser sleep $gate_y
+
 # Port labels at the top of the buses
-bus_labels {top vb icopy vss} $bus_x $bus_top 0.2 0.6
+bus_labels {top vb icopy sleep vss} $bus_x $bus_top 0.2 0.6
 
 gds write lna_replica
 quit -noprompt

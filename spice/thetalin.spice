@@ -1,5 +1,5 @@
 * thetalin: analog top level, core with its passives, bias and test pin
-.subckt thetalin rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd vss
+.subckt thetalin rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en vdd vss
 
 * input match
 * 10 pF is -j6.5 ohm at 2.44 GHz, absorbed in Lg
@@ -18,8 +18,8 @@ XLD vdd d ind_q10 l=5.6n
 XCOUT d rf_out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * bias
-XDAC iref top trim0 trim1 trim2 trim3 trim4 vdd vss lna_dac
-XREP top vb icopy vss lna_replica
+XDAC iref top trim0 trim1 trim2 trim3 trim4 en sleep vdd vss lna_dac
+XREP top vb icopy sleep vss lna_replica
 * cascode gate and replica gate bypass
 * 10 pF holds the cascode gate near ground at 2.44 GHz, which sets the IIP3 peak
 XCTOP top vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70

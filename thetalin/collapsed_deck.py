@@ -49,13 +49,14 @@ def main(argv=None):
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                 env={**os.environ, "ROOT": str(twotone.ROOT)}).returncode
     text = log.read_text(errors="replace")
-    if status != 0 or "Error" in text or "aborted" in text:
+    # ngspice only warns when a line names a vector that is missing, and goes on
+    if status != 0 or "Error" in text or "aborted" in text or "checkvalid" in text:
         raise twotone.SimulationError(f"ngspice failed (exit {status}), see {log}")
 
     for line in text.splitlines():
         if FIGURE.match(line):
             print(line.strip())
-        elif line.startswith("chip:"):
+        elif line.startswith(f"{Path(args.deck).stem}:"):
             print(line.strip())
     return 0
 

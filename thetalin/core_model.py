@@ -253,7 +253,7 @@ def bias_deck(setup, codes, top="probe_top.spice", subckt="thetalin_probe", prob
     lines += [f".include {WIRES}",
               f".include {MIXER}",
               f".include {top}", "",
-              f"XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd 0 {subckt}",
+              f"XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd vdd 0 {subckt}",
               "XMIX rf_out 0 mixer_load",
               f"VDD vdd 0 DC {setup.vdd:g}",
               f"IREF 0 iref DC {twotone.IREF_A:g}",
@@ -686,9 +686,10 @@ def dac_lines(bias):
     """The DAC as its output current at this code with its output admittance at 2.44 GHz.
 
     The conductance also draws DC from node top, so the source gives that much
-    more and the bias point stays where the transistor op put it.
+    more and the bias point stays where the transistor op put it. The replica's
+    power-down pulls are held off, as the DAC's inverter holds them with en high.
     """
-    lines = [f"CDAC top vss {max(bias.cdac, 0.0):.12g}"]
+    lines = [f"CDAC top vss {max(bias.cdac, 0.0):.12g}", "VSLEEP sleep vss 0"]
     current = bias.idac
     if bias.gdac > 0:
         lines.append(f"RDAC top vss {1 / bias.gdac:.12g}")

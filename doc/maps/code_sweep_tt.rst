@@ -13,8 +13,8 @@ Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain
      - Valid
    * - 0
      - 2.099
-     - -5.10
-     - 2.94 / 2.95
+     - -5.11
+     - 2.93 / 2.95
      - yes
    * - 1
      - 2.161
@@ -28,7 +28,7 @@ Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain
      - yes
    * - 3
      - 2.287
-     - -3.33
+     - -3.32
      - 2.95 / 2.98
      - yes
    * - 4
@@ -79,7 +79,7 @@ Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain
    * - 13
      - 2.913
      - +4.50
-     - 3.56 / 3.77
+     - 3.56 / 3.78
      - no
    * - 14
      - 2.975
@@ -88,7 +88,7 @@ Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain
      - no
    * - 15
      - 3.038
-     - +5.25
+     - +5.24
      - 3.62 / 3.47
      - no
    * - 16
@@ -108,8 +108,8 @@ Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain
      - yes
    * - 19
      - 3.287
-     - +3.35
-     - 3.16 / 3.00
+     - +3.34
+     - 3.15 / 3.00
      - yes
    * - 20
      - 3.349
@@ -159,7 +159,7 @@ Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain
    * - 29
      - 3.909
      - +1.16
-     - 2.95 / 2.91
+     - 2.95 / 2.92
      - yes
    * - 30
      - 3.971
@@ -172,4 +172,4 @@ Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain
      - 2.94 / 2.91
      - yes
 
-Best valid code: 16 at +4.99 dBm, 10.10 dB above code 0 and 4.00 dB above code 31.
+Best valid code: 16 at +4.99 dBm, 10.09 dB above code 0 and 4.00 dB above code 31.

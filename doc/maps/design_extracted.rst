@@ -40,11 +40,11 @@ Written by `python3 -m thetalin.current_map design --extracted` (make map-design
      - 2.88
      - +3.52
      - +4.14
-     - 3.50 / 3.72
+     - 3.49 / 3.72
      - no
    * - 0.8
      - 3.27
-     - +3.47
+     - +3.46
      - +3.48
      - 3.18 / 3.01
      - yes
@@ -87,7 +87,7 @@ Written by `python3 -m thetalin.current_map design --extracted` (make map-design
    * - 2.5
      - 9.67
      - -0.44
-     - -0.64
+     - -0.65
      - 2.83 / 2.84
      - yes
 

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from thetalin import core_model
+from thetalin import core_model, twotone
 from thetalin.core_model import CAPACITANCE_NAMES, CAPACITANCES, DEVICES, DRIVES, SOURCES, ModelError
 
 CENTRE = (0.65, 0.7, -0.004)
@@ -195,3 +195,25 @@ def test_echo_line_with_a_word_for_a_number_fails():
 def test_echo_lines_by_code():
     records = core_model.parse_lines("noise code 3: drain_noise=4e-11\nnoise code 15: drain_noise=5e-11\n", "noise")
     assert records == {3: {"drain_noise": 4e-11}, 15: {"drain_noise": 5e-11}}
+
+
+def top_ports():
+    for line in (twotone.ROOT / "spice" / "thetalin.spice").read_text().splitlines():
+        if line.startswith(".subckt thetalin "):
+            return line.split()[2:]
+    raise AssertionError("no .subckt thetalin line")
+
+
+def instance_nodes(deck):
+    (line,) = [line for line in deck.splitlines() if line.startswith("XDUT ")]
+    return line.split()[1:-1]
+
+
+def test_decks_connect_every_port_of_the_top_level(tmp_path):
+    ports = top_ports()
+    setup = core_model.Setup(None, "* header", [], 1.8, tmp_path)
+    for deck in (core_model.bias_deck(setup, [15]),
+                 twotone.two_tone_deck(15, -30.0, 1.8, header="h.spice", netlist="n.spice")):
+        nodes = instance_nodes(deck)
+        assert len(nodes) == len(ports)
+        assert nodes[ports.index("en")] == nodes[ports.index("vdd")]

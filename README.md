@@ -9,7 +9,7 @@ thetalin is a 2.44 GHz low-noise amplifier for a Bluetooth Low Energy receiver o
                                RB       s  cas
                                │        Ls  │
  iref ─>[ lna_dac ]── top ─>[ lna_replica ]─┘
-           ^ trim[4:0]           │ vb   │ icopy
+           ^ trim[4:0], en       │ vb   │ icopy
                                  └──>[ lna_testmux ]── atest
                                          ^ ven, ien
  sclk sdata sle rst_n te ─>[ thetalin_serial ]──> trim[4:0] ven ien
@@ -31,36 +31,44 @@ Every figure below comes from `signoff run signoff/thetalin.toml`, the run that 
 | Power at the trimmed code (mW) | 5.96 | | at most 12, at tt | iip3 |
 | IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.33 | 0.33 (tt, -20 C) | at least -12 | iip3held |
 | Test-pin error, 20 times the copy against the core (%) | 0.59 | 2.08 (ss, 85 C) | at most 5 | testpin |
-| Test-pin error, sigma of 20 mismatch samples (%) | 2.96 | | reported | testpin |
+| Test-pin error, sigma of 20 mismatch samples (%) | 3.49 | | reported | testpin |
 | Core current at code 0 (mA) | 2.01 | 1.93 to 2.12 | 1.8 to 2.2 (project row) | testpin |
 | Core current at code 31 (mA) | 3.97 | 3.83 to 4.15 | 3.6 to 4.4 (project row) | testpin |
-| Smallest step between codes, 20 mismatch samples (uA) | 58.8 | 56.4 (ss) | at least 1 (project row) | testpin |
-| Whole circuit, code 1 written over the serial port, gain (dB) | 13.43 | 13.08 (ff) | at least 10 | chip |
-| Model IIP3 against the transistors, worst of codes 0, 15 and 31 (dB) | 1.31 | 1.36 (ss) | at most 1.5 | model |
-| Search on the model, IIP3 below the best of all 32 codes (dB) | 0 | 0.016 (ss) | at most 1 | trim |
+| Smallest step between codes, 20 mismatch samples (uA) | 57.9 | 55.8 (ss) | at least 1 (project row) | testpin |
+| Whole circuit, code 1 written over the serial port while asleep, gain 2 us after wake-up (dB) | 13.44 | 13.12 (ff) | at least 10 | chip |
+| Model IIP3 against the transistors, worst of codes 0, 15 and 31 (dB) | 1.33 | 1.44 (ss) | at most 1.5 | model |
+| Search on the model, IIP3 below the best of all 32 codes (dB) | 0 | 0.038 (ss) | at most 1 | trim |
 | Register after the stock flow: routing violations | 0 | | 0 | flow |
-| Register after the stock flow: worst setup / hold slack, slow and fast, 5% derate (ns) | 7.13 / 0.159 | | at least 0 | flow |
+| Register after the stock flow: worst setup / hold slack, slow and fast, 5% derate (ns) | 7.85 / 0.196 | | at least 0 | flow |
+| Register after the stock flow: its testbench on the routed netlist, failed or unknown outputs | 0 | | 0 (project row) | flow |
+| Register leakage, power report at ff, 100 C, 1.95 V (uA) | 0.481 | | at most 0.5 (project row) | flow |
+| Pin current with en low, vdd, iref, atest and en (uA) | 0.011 | 0.221 (ff, 85 C) | at most 0.5 (project row) | powerdown |
+| top and vb with en low (mV) | 0.011 and 0.007 | 0.015 and 0.009 (ss) | at most 10 (project rows) | powerdown |
+| Wake-up, code 31, to 1% of core current (us) | 1.24 | 1.49 (ss, -20 C) | at most 2 (project row) | powerdown |
+| Wake-up, code 31, to the gain within 0.5 dB (us) | 1.0 | 1.2 (ss) | at most 2 (project row) | wakeup |
+| Core current 5 us after wake-up against before sleep, code 31 (%) | 0 | 0 | within 2 (project row) | powerdown |
+| Test-pin current asleep, te high and the copy selected (uA) | 0.015 | 0.020 (ff) | at most 0.5 (project row) | chip |
 
-The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 35 s on the transistors and 7 to 10 s on the model in that run (model bench, wall time beside the other benches), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.90 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+5.15 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+5.25 dBm, also outside) and has its best valid code at 16 (+4.99 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner.
+The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 14 to 33 s on the transistors and 4.2 to 9.1 s on the model (model bench, one signoff sim of each corner, wall time with other runs beside it), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.85 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+5.19 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+5.24 dBm, also outside) and has its best valid code at 16 (+4.99 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner, with 1.44 dB at ss_cold, a margin under the simulation's own accuracy.
 
-The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 16, +4.99 dBm, 10.1 dB above code 0 and 4.0 dB above code 31. Codes 12 to 15 lie nearer the peak, but one sideband's IM3 slope there is above 3.5. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (testpin bench, sigma of 20 mismatch samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.01 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 15.05 dB at tt (ac, code 16), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
+The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 16, +4.99 dBm, 10.1 dB above code 0 and 4.0 dB above code 31. Codes 12 to 15 lie nearer the peak, but one sideband's IM3 slope there is above 3.5. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (testpin bench, sigma of 20 mismatch samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.01 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 15.06 dB at tt (ac deck at code 16), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
 
 ## Blocks
 
 | Block | File | Contents | Drawn |
 |---|---|---|---|
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | M1, nfet_01v8_lvt 400/0.15 um in 100 fingers, under a native nfet_03v3_nvt cascode of 20 devices of 80/0.65 um | 85.2 by 54.6 um |
-| `lna_replica` | `spice/lna_replica.spice`, `layout/lna_replica.tcl` | M1r and M2r at a twentieth of the core in fingers, the test copy M1c and M2c, and 25 ohm source resistors, as one common-centroid group | 37.9 by 25.1 um |
-| `lna_dac` | `spice/lna_dac.spice`, typed out by `spice/lna_dac.py`; `layout/lna_dac.tcl` | 20 uA reference, 1:5 mirror, PMOS diode of 33 units, base of 31 units and gate-switched bits of 1 to 16 units, the PMOS units in a common-centroid array with a ring of dummies | 144.6 by 232.7 um |
+| `lna_replica` | `spice/lna_replica.spice`, `layout/lna_replica.tcl` | M1r and M2r at a twentieth of the core in fingers, the test copy M1c and M2c, and 25 ohm source resistors, as one common-centroid group, with pull-downs on top and vb for power-down | 38.9 by 25.1 um |
+| `lna_dac` | `spice/lna_dac.spice`, typed out by `spice/lna_dac.py`; `layout/lna_dac.tcl` | 20 uA reference behind an enable switch, 1:5 mirror, PMOS diode of 33 units, base of 31 units and gate-switched bits of 1 to 16 units, the PMOS units in a common-centroid array with a ring of dummies, and the power-down pulls with their inverter | 147.8 by 232.7 um |
 | `lna_testmux` | `spice/lna_testmux.spice` | Two transmission gates, vb through 14.9 kohm of res_high_po | no |
 | `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (6.8 nH), Ls (0.75 nH) and Ld (5.6 nH) | no |
 | `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout, RB (9.5 kohm), the 10 pF cascode gate bypass and the replica gate bypass (kit devices) | no |
-| `thetalin_serial` | `rtl/thetalin_serial.sv`, `flow/` | Three-wire register, 8-bit frame, taken through the stock OpenROAD flow on sky130hd (21 flops, 60 by 60 um) | by the flow |
+| `thetalin_serial` | `rtl/thetalin_serial.sv`, `flow/` | Three-wire register, 8-bit frame, taken through the stock OpenROAD flow on sky130hd (21 flops, 60 by 60 um) with cell and clock-tree settings for low leakage | by the flow |
 | core model | `model/volterra_fet.va`, `thetalin/core_model.py` | One device's drain current as its expansion in vgs, vds and vbs about the bias point, with its capacitances and drain noise; M1 and the cascode are one instance each | no |
 
 The drawn blocks are Magic scripts built from the kit's device generators (`make layout` writes their GDS into build/layout). Each has a configuration of its own in `signoff/` (`lna_core.toml`, `lna_replica.toml`, `lna_dac.toml`) with DRC, LVS and one row on the block alone, and `signoff/thetalin.toml` simulates their extracted netlists. The test multiplexer keeps its estimated wire loads in `spice/wires/`. The wiring between the drawn blocks, the inductors and the pads is not drawn and is in no netlist.
 
-For the transient runs the Python benches (iip3, iip3held and chip) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches.
+For the transient runs the Python benches (iip3, iip3held, chip and wakeup) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches.
 
 ## Ports
 
@@ -73,6 +81,7 @@ For the transient runs the Python benches (iip3, iip3held and chip) simplify eac
 | sclk, sdata, sle | in | Serial clock up to 50 MHz, data, load enable |
 | rst_n | in | Asynchronous reset, active low |
 | te | in | Test enable, gates the multiplexer |
+| en | in | Amplifier enable, low for power-down; the register keeps its contents |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Serial register
@@ -86,6 +95,10 @@ Data shifts in MSB first on each rising sclk edge while sle is low, and the risi
 | 4:0 | trim | DAC code, core current 2.01 + 0.063 mA per code at tt |
 
 ven is te and sel 1, ien is te and sel 2. The tester writes sel 0 and releases its force before every change of test mode.
+
+## Power-down
+
+With en low the DAC opens the path from iref with an nfet in series with its reference diode, holds its NMOS mirror's gates at vss and pulls its PMOS gates to vdd, and the replica pulls top and vb to vss, so the core's cascode gate is at 0 V. The register stays powered and keeps its contents, so the part wakes at the code it holds. The powerdown deck (`benches/powerdown.sp`) feeds iref from a pfet mirror that rises to its compliance (`benches/soc_reference.spice`), takes the pin currents from a transient after 10 us asleep and reads the wake-up of the core current at code 31, where the DAC's PMOS gate node is largest. The wakeup deck (`benches/wakeup.sp`) reads the gain of a -40 dBm tone every 100 ns after en rises. The chip bench powers up with en low and writes its frame with te high and the copy current selected while asleep. The register's leakage comes from the flow bench, which reads OpenSTA's power report of the routed register at the kit's fast, hot Liberty corner and runs the register's testbench on the routed netlist, because the flow maps the flops with an enable onto scan flops to save leakage.
 
 ## Production trim
 
