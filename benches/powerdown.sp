@@ -60,25 +60,44 @@ echo "off_vb_mv = $&off_vb_mv"
 echo "off_pbias_v = $&off_pbias"
 echo "off_iref_pin_v = $&off_pin"
 
-* the last time the core current is 1% away from its value before sleep
+* wake-up, the last time the core current is 1% away from its value before sleep
+* The measures run only where the current did leave that value, because a
+* failed measure voids the run and with it the pin currents above.
 let current_error = abs(icore/awake - 1)
-meas tran current_settled when current_error=0.01 fall=last
+let away = vecmax(time*(current_error gt 0.01))
+set away_value = "$&away"
+if $away_value > 15e-6
+  echo "powerdown: the core current was still 1% away from its value before sleep at 15 us"
+else
+  if $away_value > 10.2e-6
+    meas tran current_settled when current_error=0.01 fall=last
+    let wake_current_us = 1e6*(current_settled - 10.2e-6)
+    echo "wake_current_us = $&wake_current_us"
+  else
+    echo "powerdown: the core current never left its value before sleep after en rose"
+  end
+end
 
 * the DAC's PMOS gate node, which slews down from vdd first
 meas tran pbias_awake avg v(xdut.xdac.pbias) from=0.1u to=0.2u
 let pbias_error = abs((v(vdd) - v(xdut.xdac.pbias))/(v(vdd) - pbias_awake) - 1)
-meas tran pbias_settled when pbias_error=0.01 fall=last
-let wake_pbias_us = 1e6*(pbias_settled - 10.2e-6)
-echo "wake_pbias_us = $&wake_pbias_us"
+let away = vecmax(time*(pbias_error gt 0.01))
+set away_value = "$&away"
+if $away_value > 10.2e-6
+  if $away_value < 15e-6
+    meas tran pbias_settled when pbias_error=0.01 fall=last
+    let wake_pbias_us = 1e6*(pbias_settled - 10.2e-6)
+    echo "wake_pbias_us = $&wake_pbias_us"
+  end
+end
+
+* core current 5 us after wake-up
 meas tran after_wake avg icore from=14.7u to=15.2u
-let wake_current_us = 1e6*(current_settled - 10.2e-6)
 let after_wake_pct = 100*(after_wake/awake - 1)
 let awake_ma = 1000*awake
-echo "awake_core_ma = $&awake_ma"
 let after_wake_ma = 1000*after_wake
+echo "awake_core_ma = $&awake_ma"
 echo "after_wake_core_ma = $&after_wake_ma"
-echo "wake_current_us = $&wake_current_us"
 echo "after_wake_pct = $&after_wake_pct"
-
 .endc
 .end
