@@ -216,7 +216,8 @@ drawn core, replica and DAC, simulated from their extracted netlists.
        extracted). register_leakage row 0.481 uA (flow bench), from
        0.890 uA with the stock settings. flow_netlist row, 420 checks
        passed. The planted fault that straps the DAC's en input to vdd is
-       caught by the sleep_current row.
+       caught by the sleep_current row (4.1 to 4.5 mA asleep over the
+       corners and temperatures).
    * - R27
      - The wake-up sum was optimistic. 1% of current takes about 6.5 time
        constants of the gate node, and the restart of the reference and
