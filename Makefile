@@ -7,7 +7,7 @@ CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/thetalin_serial.sv
 BUILD := build/rtl
 
-.PHONY: all rtl layout extracted model images trim maps code-sweep test pytest logic-bench logic-report flow-bench signoff clean venv
+.PHONY: all rtl layout extracted model images trim maps code-sweep mode-candidates test pytest logic-bench logic-report flow-bench signoff clean venv
 
 all: rtl layout trim
 
@@ -57,7 +57,7 @@ images: $(LAYOUTS)
 
 # Extracted netlists, and for plain runs their copies with fingers and unit
 # stacks collapsed
-EXTRACTED_CELLS := lna_core lna_replica lna_dac
+EXTRACTED_CELLS := lna_core lna_replica lna_dac lna_gainstep
 EXTRACTED_RAW := $(patsubst %,build/extracted/%.spice,$(EXTRACTED_CELLS))
 EXTRACTED_MERGED := $(patsubst %,build/extracted/%_merged.spice,$(EXTRACTED_CELLS))
 
@@ -110,6 +110,11 @@ map-%: $(VENV_READY)
 	mkdir -p doc/maps
 	$(PYTHON) -m thetalin.current_map $* $(if $(filter design,$*),--slope) --output doc/maps/$*.rst
 
+# the low-gain arrangements compared
+mode-candidates: extracted $(VENV_READY)
+	mkdir -p doc/maps
+	$(PYTHON) -m thetalin.mode_candidates --output doc/maps/gainstep_candidates.rst
+
 code-sweep: extracted $(VENV_READY)
 	mkdir -p doc/maps
 	$(PYTHON) -m thetalin.code_sweep --extracted --output doc/maps/code_sweep_tt.rst
@@ -120,9 +125,9 @@ code-sweep: extracted $(VENV_READY)
 # step runs at most two points side by side, and the steps run in turn.
 DATASHEET := build/datasheet
 DATASHEET_EXTRACTED := build/extracted/lna_core.spice build/extracted/lna_core_merged.spice \
-	build/extracted/lna_replica.spice build/extracted/lna_dac.spice
+	build/extracted/lna_replica.spice build/extracted/lna_dac.spice build/extracted/lna_gainstep.spice
 DATASHEET_CELLS := build/extracted/lna_core.spice build/extracted/lna_replica.spice \
-	build/extracted/lna_dac.spice spice/lna_testmux.spice spice/ind_q10.spice
+	build/extracted/lna_dac.spice build/extracted/lna_gainstep.spice spice/lna_testmux.spice spice/ind_q10.spice
 DATASHEET_LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 DATASHEET_NEEDS = @for file in $(DATASHEET_EXTRACTED); do \
 	test -s $$file || { echo "$$file is missing, run make extracted"; exit 1; }; done
@@ -149,9 +154,10 @@ datasheet-ac:
 	cd $(DATASHEET)/ac && ROOT=$(CURDIR) ngspice -b run.sp > ngspice.log 2>&1 \
 		|| { tail -20 ngspice.log; exit 1; }
 	! grep -E "Error|aborted" $(DATASHEET)/ac/ngspice.log
-	{ echo "run datasheet_ac, plain ngspice at tt, 1.8 V, 27 C, extracted lna_core, lna_replica, lna_dac, schematic of the rest"; \
+	{ echo "run datasheet_ac, plain ngspice at tt, 1.8 V, 27 C, extracted lna_core, lna_replica, lna_dac, lna_gainstep, schematic of the rest"; \
 	  grep "^code " $(DATASHEET)/ac/ngspice.log; } > $(DATASHEET)/ac_tt.log
-	grep " freq 2.44 GHz" $(DATASHEET)/ac_tt.log
+	{ head -n 1 $(DATASHEET)/ac_tt.log; grep "^mode " $(DATASHEET)/ac/ngspice.log; } > $(DATASHEET)/modes_tt.log
+	grep " freq 2.44 GHz" $(DATASHEET)/ac_tt.log $(DATASHEET)/modes_tt.log
 
 # $(call datasheet_run,module and arguments,log name): one Python bench into its log
 define datasheet_run

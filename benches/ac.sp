@@ -1,4 +1,4 @@
-* thetalin ac: gain, input match and noise figure at every trim code
+* thetalin ac: gain, input match and noise figure at every trim code, in both gain modes
 
 .param code=0
 .include $ROOT/benches/top.inc
@@ -15,8 +15,11 @@ RSRC src rf_in 50 temp=-10.15
 .include $ROOT/benches/trim_levels.inc
 RVEN ven 0 1k
 RIEN ien 0 1k
+* lg low, then tied to vdd for the low-gain runs
+RLGH vdd lg 1e12
+RLGL lg 0 1
 
-XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd vdd 0 thetalin
+XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd lg vdd 0 thetalin
 XMIX rf_out 0 mixer_load
 
 .control
@@ -24,6 +27,11 @@ set num_threads=1
 set worst_gain = 1e9
 set worst_nf = -1e9
 set worst_s11 = -1e9
+set low_gain_max = -1e9
+set step_min = 1e9
+set step_max = -1e9
+set low_s11 = -1e9
+set low_nf = -1e9
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $k
   reset
@@ -54,11 +62,51 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   if $s11_value > $worst_s11
     set worst_s11 = $s11_value
   end
+  set high_gain_value = $gain_value
+  destroy all
+
+  * low-gain mode
+  alter rlgh = 1
+  alter rlgl = 1e12
+  ac lin 17 2.40g 2.48g
+  let zin = v(rf_in)/(-i(vsrc))
+  let s11 = db((zin-50)/(zin+50))
+  let gain = db(v(rf_out))
+  let g244 = gain[8]
+  let s11max = vecmax(s11)
+  let step = $high_gain_value - g244
+  set gain_value = "$&g244"
+  set s11_value = "$&s11max"
+  set step_value = "$&step"
+  noise v(rf_out) vsrc lin 1 2.44g 2.44g
+  let nfk = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+  set nf_value = "$&nfk"
+  echo "code $k low gain: gain $gain_value dB, step $step_value dB, s11 $s11_value dB, nf $nf_value dB"
+  if $gain_value > $low_gain_max
+    set low_gain_max = $gain_value
+  end
+  if $step_value < $step_min
+    set step_min = $step_value
+  end
+  if $step_value > $step_max
+    set step_max = $step_value
+  end
+  if $s11_value > $low_s11
+    set low_s11 = $s11_value
+  end
+  if $nf_value > $low_nf
+    set low_nf = $nf_value
+  end
   destroy all
 end
 
 echo "gain_db = $worst_gain"
 echo "nf_db = $worst_nf"
 echo "s11_db = $worst_s11"
+echo "low_gain_db = $low_gain_max"
+echo "low_gain_step_min_db = $step_min"
+echo "low_gain_step_max_db = $step_max"
+echo "low_gain_s11_db = $low_s11"
+echo "low_gain_nf_db = $low_nf"
 .endc
 .end

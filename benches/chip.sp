@@ -22,7 +22,7 @@ VATEST atest 0 {vdd}
 VSRC src 0 dc 0 sin(0 0.02 2.44g 2.56u 0 0)
 RSRC src rf_in 50
 
-XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en vdd 0 thetalin
+XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en 0 vdd 0 thetalin
 XMIX rf_out 0 mixer_load
 
 .control

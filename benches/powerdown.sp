@@ -23,7 +23,7 @@ RSRC rf_in 0 50
 RVEN ven 0 1k
 RIEN ien 0 1k
 
-XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en vdd 0 thetalin
+XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en 0 vdd 0 thetalin
 XMIX rf_out 0 mixer_load
 
 .control

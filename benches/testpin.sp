@@ -17,7 +17,7 @@ VIEN tien 0 {vdd*select_current}
 RVEN tven ven 1k
 RIEN tien ien 1k
 
-XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd vdd 0 thetalin
+XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd 0 vdd 0 thetalin
 RSRC rf_in 0 50
 XMIX rf_out 0 mixer_load
 

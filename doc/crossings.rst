@@ -13,14 +13,15 @@ adds two corners to the project's configuration::
 The slow, cold and low-supply crossing (ss, -20 C, 1.62 V) is the signoff
 ss_cold corner itself, so its figures come from the same benches.
 
-All runs below are on the design with Ls of 0.75 nH and Lg of 6.8 nH and
-the power-down devices, with lna_core, lna_replica and lna_dac simulated
-from their extracted layouts. The small-signal, test-pin and power-down
-figures are the worst of -20, 27 and 85 C, and the small-signal and test-pin
-figures the worst of all 32 codes. The power-down figures come from the
-powerdown and wakeup benches. Every figure of the earlier rows came out within
-one unit of its last digit of the run before the power-down devices were
-added.
+All runs below are on the design with Ls of 0.75 nH, Lg of 6.8 nH, Ld of
+5.4 nH, the power-down devices and the low-gain shunt on the tap of Cout,
+with lna_core, lna_replica, lna_dac and lna_gainstep simulated from their
+extracted layouts and lg low except in the low-gain rows. The small-signal,
+test-pin, power-down and mode-cost figures are the worst of -20, 27 and
+85 C, and the small-signal, test-pin and low-gain figures the worst of all
+32 codes. The power-down figures come from the powerdown and wakeup
+benches, the low-gain figures from the ac, stab, onetone and modecost
+benches.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +32,9 @@ added.
      - ff, 85 C, 1.98 V, high RC
      - Limit
    * - Gain, worst code (dB)
-     - 12.11
      - 12.04
-     - 14.37
+     - 12.01
+     - 14.34
      - at least 10
    * - Noise figure, worst code (dB)
      - 4.02
@@ -41,19 +42,19 @@ added.
      - 3.48
      - at most 4.5
    * - S11 (dB)
-     - -12.6
+     - -12.7
      - -13.9
      - -14.1
      - at most -7
    * - Stability, mu
      - 1.030
-     - 1.042
-     - 1.029
+     - 1.041
+     - 1.028
      - at least 1
    * - Test-pin error (%)
-     - 2.08
-     - 0.85
-     - 2.06
+     - 2.09
+     - 0.84
+     - 2.07
      - at most 5
    * - Stack top at code 31 (V)
      - 1.01
@@ -61,32 +62,32 @@ added.
      - 0.85
      - at most 1.25
    * - Core current at codes 0 and 31 (mA)
-     - 1.93 and 3.83
-     - 2.05 and 3.90
-     - 2.15 and 4.24
+     - 1.93 to 1.97 and 3.83 to 3.92
+     - 1.99 to 2.05 and 3.90 to 4.01
+     - 2.11 to 2.15 and 4.16 to 4.24
      - 1.8 to 2.2 and 3.6 to 4.4
    * - Trimmed code
-     - 21
+     - 20
      - 15
-     - 8
+     - 7
      - 1 to 30
    * - IIP3 at the trimmed code (dBm)
-     - 2.15
-     - 1.73
-     - 7.53
+     - 1.96
+     - 1.93
+     - 5.42
      - at least -12
    * - IM3 slopes, lower / upper sideband (dB/dB)
-     - 3.08 / 2.97
-     - 2.61 / 2.56
-     - 2.71 / 3.26
+     - 3.08 / 2.99
+     - 2.59 / 2.54
+     - 2.65 / 2.84
      - 2.5 to 3.5
    * - Pin current with en low (uA)
-     - 0.013
-     - 0.134
-     - 0.221
+     - 0.014
+     - 0.144
+     - 0.239
      - at most 0.5
    * - Wake-up to 1% of core current, code 31 (us)
-     - 1.49
+     - 1.48
      - 1.10
      - 1.40
      - at most 2
@@ -95,6 +96,36 @@ added.
      - 0.9
      - 1.1
      - at most 2
+   * - Gain with lg high, worst code (dB)
+     - 0.36
+     - -0.83
+     - -0.96
+     - at most 1.9
+   * - S11 with lg high (dB)
+     - -13.0
+     - -13.2
+     - -13.0
+     - at most -7
+   * - mu with lg high
+     - 1.139
+     - 1.187
+     - 1.181
+     - at least 1
+   * - Compression at -10 dBm, lg high, worst code (dB)
+     - -0.51
+     - -0.49
+     - -0.35
+     - at most 1
+   * - Peak at rf_out for -10 dBm, lg high, worst code (V)
+     - 0.234
+     - 0.224
+     - 0.217
+     - at most 0.25
+   * - High gain lost against the design before the mode (dB)
+     - 0.072
+     - 0.037
+     - 0.030
+     - at most 0.5
 
 Every block keeps working at the crossings and every row holds. The fast,
 hot, low-supply crossing is where the production search has the least room.
@@ -104,7 +135,8 @@ codes on that plateau without a valid one. The search now widens past an
 invalid edge to a code it has already bracketed before it steps one code
 out, and steps back in from a valid code it finds before it widens further.
 
-On the present design every code from 16 to 31 that was measured there has
+On the design before the low-gain mode every code from 16 to 31 that was
+measured there had
 a slope under 2.5 on at least one sideband (codes 16 to 23, 25 and 28 to
 31), while the valid IIP3 rises up to code 15. The search first wrote code
 12 at 0.07 dBm, after it had spent codes 29 to 31 widening upward. With the
@@ -112,13 +144,18 @@ step in moved ahead of that widening it measured 12, 20, 25, 28, 23, 22, 21,
 13, 14 and 15 and wrote code 15 at 1.73 dBm, the best valid code of those
 measured (iip3 bench, and a run of the code sweep on codes 13 to 19 at the
 same corner). A pytest case with such a plateau keeps this in the test
-suite.
+suite. With the low-gain shunt in place it measured 12, 20, 25, 17, 22, 23,
+21, 13, 14 and 15 and wrote code 15 at 1.93 dBm, slopes 2.59 / 2.54 (iip3
+bench).
 
-The fast, hot, high-resistance case is where the off mixer switch comes
-closest to threshold. At code 8, two tones of -30 dBm give -8.45 dBm per
-tone at rf_out, about 0.24 V peak for the pair, over the 0.18 V that the
-plan's 14 dB gain ceiling was set for. The IM3 slopes stay at 2.71 and 3.26
-and the IIP3 at 7.53 dBm, so this run shows no cost from the switch.
+The fast, hot, high-resistance case is where the off mixer switch and the
+off low-gain shunt come closest to threshold. There the search wrote code
+7, where two -30 dBm tones give -8.59 dBm per tone at rf_out, about 0.23 V
+peak for the pair. With lg low the IM3 slopes stay at 2.65 and 2.84 and
+the IIP3 at 5.42 dBm (iip3 bench). The shunt's gate sits about 0.5 V below
+its tap there, which is what keeps it off: with the tap at 0 V, like
+rf_out, the held IM3 slope at 85 C fell to 2.40 at ff_hot (see the note on
+the low-gain mode).
 
 The crossing configuration also has an `ends` bench, which measures the
 two-power IIP3 at codes 0 and 31 on the sign-off netlist of a corner. It
@@ -133,19 +170,19 @@ shows how far the trimmed code stands above both ends of the range.
      - Code 31 (dBm)
      - Run
    * - tt
-     - 16, 4.99
-     - -5.10
-     - +0.99
+     - 16, 4.60
+     - -5.04
+     - +0.88
      - code sweep (`make code-sweep`)
    * - ss_cold
-     - 21, 2.15
-     - -6.31
-     - +1.22
+     - 20, 1.96
+     - -6.27
+     - +1.06
      - ends bench
    * - ff_hot
-     - 18, 2.90
-     - -4.35
-     - +0.21
+     - 17, 3.29
+     - -4.28
+     - +0.19
      - ends bench
 
 The ss, 1.62 V column comes from `signoff sim signoff/thetalin.toml` on the

@@ -7,7 +7,8 @@ current-mode passive mixer. The core is an inductively degenerated cascode:
 an nfet_01v8_lvt common-source device (M1, 400/0.15 um) with Ls of 0.75 nH
 in its source and Lg of 6.8 nH in its gate, under a native nfet_03v3_nvt
 cascode whose gate is held near ground at 2.44 GHz by a 10 pF bypass. The
-load is Ld (5.6 nH) to vdd, and Cout couples the drain to rf_out.
+load is Ld (5.4 nH) to vdd, and Cout couples the drain to rf_out in two
+halves of 2.5 pF, whose tap carries the low-gain shunt.
 
 The gate bias comes from a 1:20 replica of the core (M1r under M2r), fed by
 a 5-bit current DAC from the 20 uA reference, and reaches the gate of M1
@@ -15,10 +16,10 @@ through RB (9.5 kohm). The core therefore runs at about 20 times the replica
 current, from 2.01 mA at code 0 to 3.97 mA at code 31 at tt (testpin bench,
 tt, extracted). The two-tone IIP3 of the core has one maximum over bias
 current (`make map-design_extracted`, tt, extracted). At tt the code sweep
-puts the best valid code at 16 with +4.99 dBm, 10.1 dB above code 0 and
-4.0 dB above code 31 (`make code-sweep`, tt, extracted). The maximum moves
-with process, and the production search writes code 16 at tt, 21 at
-ss_cold and 18 at ff_hot (iip3 bench, extracted). Each part is therefore
+puts the best valid code at 16 with +4.59 dBm, 9.6 dB above code 0 and
+3.7 dB above code 31 (`make code-sweep`, tt, extracted). The maximum moves
+with process, and the production search writes code 16 at tt, 20 at
+ss_cold and 17 at ff_hot (iip3 bench, extracted). Each part is therefore
 trimmed to the code with the highest measured IIP3, over a three-wire test
 register. The same register routes the replica gate voltage or a twentieth
 of the core current to an analog test pin.
@@ -26,9 +27,9 @@ of the core current to an analog test pin.
 .. code-block:: text
 
                                  VDD ─ Ld ─┐
-    antenna ── rf_in ─ Cin ─ Lg ─ g ──[ lna_core ]── d ─ Cout ── rf_out ──> mixer switches
-                                  │        │  │
-                                  RB       s  cas
+    antenna ── rf_in ─ Cin ─ Lg ─ g ──[ lna_core ]── d ─ Cout1 ─ tap ─ Cout2 ── rf_out ──> mixer switches
+                                  │        │  │                  │
+                                  RB       s  cas        [ lna_gainstep ]<── lg
                                   │        Ls  │
     iref ─>[ lna_dac ]── top ─>[ lna_replica ]─┘
               ^ trim[4:0], en       │ vb   │ icopy
@@ -76,6 +77,9 @@ Pins
    * - en
      - in
      - Amplifier enable, high for on, low for power-down (the register keeps its contents)
+   * - lg
+     - in
+     - Low gain, high for the low-gain mode, low for high gain
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -164,9 +168,9 @@ wakes slowest, because every PMOS unit's gate is then on the node.
      - ss_cold
      - ff_hot
    * - Pin current with en low, sum of vdd, iref, atest and en, -20 / 27 / 85 C (nA)
-     - 10.0 / 10.6 / 39.0
-     - 8.3 / 8.6 / 13.3
-     - 12.0 / 26.2 / 221.5
+     - 10.0 / 10.6 / 41.7
+     - 8.2 / 8.6 / 13.7
+     - 12.1 / 27.4 / 239.3
    * - Core stack current with en low, worst of -20, 27 and 85 C (nA)
      - 11.2
      - 6.4
@@ -217,6 +221,93 @@ high while the part is asleep. The test pin, held at vdd, then carried
 0.015 uA with the copy current selected (chip bench, tt, extracted). te
 falls at 450 ns and en rises at 500 ns, and the gain is read 2.1 us later.
 
+Low-gain mode
+-------------
+
+With lg high the gain drops by 14.6 to 20.2 dB, so that a wanted signal of up
+to -10 dBm leaves less than 0.25 V peak at the mixer input. An nfet_01v8
+shunt of 34/0.15 um (lna_gainstep) ties the tap between the two 2.5 pF
+halves of Cout to vss through about 23 ohm. M1's bias and the input network
+do not change, so S11 holds and the part keeps its trimmed code. Drive lg
+from the SoC's gain control, and never leave it open.
+
+With lg low the shunt is off. Its gate sits at vss behind 14.7 kohm, and a
+divider of 103 and 40 kohm from the driver holds the tap near 0.5 V, above
+the gate by more than the high-gain swing, so the shunt does not conduct
+on it. The shunt's off capacitance detunes the drain tank, and Ld of
+5.4 nH (5.6 nH before the mode) gives that gain back. The driver's first
+stage is a NOR with the DAC's sleep signal, so the divider's 12 uA stops
+while en is low. The second stage pulls the gate up through a weak pfet,
+so the shunt drains the tap's 0.5 V over tens of ns and rf_out dips to
+-0.09 V when lg rises (modechange bench, tt, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Low gain at the trimmed code, -20 / 27 / 85 C (dB)
+     - -2.89 / -2.45 / -2.12 (code 16)
+     - -1.29 / -0.87 / -0.50 (code 20)
+     - -4.36 / -3.18 / -2.46 (code 17)
+   * - Low gain, worst code and temperature (dB)
+     - -0.92
+     - 0.36
+     - -1.42
+   * - Step between the modes, least to most over codes and temperatures (dB)
+     - 16.2 to 18.7
+     - 14.6 to 17.2
+     - 17.1 to 20.2
+   * - S11 with lg high, worst code, temperature and frequency (dB)
+     - -12.9
+     - -13.0
+     - -12.8
+   * - mu with lg high, worst code and temperature
+     - 1.174
+     - 1.139
+     - 1.204
+   * - Noise figure with lg high, worst code and temperature (dB)
+     - 5.53
+     - 5.51
+     - 5.46
+   * - Compression at -10 dBm against -40 dBm, worst code (dB)
+     - -0.40
+     - -0.51
+     - -0.34
+   * - Peak at rf_out, -10 dBm, worst code (V)
+     - 0.210
+     - 0.234
+     - 0.204
+   * - High gain lost against the design before the mode, worst code and temperature (dB)
+     - 0.048
+     - 0.071
+     - 0.030
+
+The limits are 1.9 dB for the low gain, -7 dB for S11, 1 for mu, 1 dB for
+the compression, 0.25 V for the peak and 0.5 dB for the high gain lost. The
+small-signal figures come from the ac and stab benches, which run every
+code in both modes at -20, 27 and 85 C, and the trimmed codes from the
+iip3 bench at each corner. The low gain is judged at its worst code, which
+covers any code the search writes. A -10 dBm tone rectifies in M1 and the
+core current at code 31 rises from 3.8 to 7.6 mA (onetone bench, ss_cold),
+so the gain expands instead of compressing, more at low codes, and the
+negative peak at rf_out is the larger. The onetone bench reads 20 cycles
+of one tone at every code, -40 and -10 dBm, with a fixed 20 ps step. The
+modecost bench sets each code's gain with lg low beside that of the design
+before the mode (spice/candidates/gainstep_none, Cout in one piece and Ld
+of 5.6 nH).
+
+When lg toggles at code 16, tt, with a -40 dBm tone, the gain is within
+0.5 dB of the new mode's from 0.11 us after each edge, and the core current
+stays within 0.32% of its value before (modechange bench, extracted). Off at
+the high-gain swing, the shunt passes 0.81 nA with the tap forced 0.24 V
+above its bias at ff_hot (lna_gainstep dc bench). The planted fault that
+takes the driver's second stage from lg instead of lgb turns the shunt on
+in high gain, and the block's on-resistance row catches it.
+
 Production trim
 ---------------
 
@@ -244,16 +335,16 @@ where the IM3 slopes of both sidebands lie within 2.5 to 3.5. The procedure is:
 The slope test is needed because the code with the least IM3 at one power
 can sit where the fifth-order term cancels the third, with a slope of 0.1
 to 1.3 (design review, case R3). At the fast, hot, low-supply crossing
-every measured code from 16 to 31 had a slope under 2.5 on at least one
-sideband, and the search wrote code 15 at 1.73 dBm, the best valid code of
+every code measured from 17 to 25 had slopes under 2.5, and the search
+wrote code 15 at 1.93 dBm (slopes 2.59 / 2.54), the best valid code of
 those measured there (crossing run, iip3 bench at ff, 85 C, 1.62 V, low RC,
 extracted).
 
 On the simulated tester each frame passes through the register RTL in
 Icarus and sets the DAC inputs of an ngspice two-tone run, and the levels
 come from a coherent 100 ns window after 20 ns of settling. At tt the
-search measured 10 codes and wrote code 16, at 4.99 dBm with slopes of
-3.49 and 3.26 on the lower and upper sidebands (iip3 bench, tt,
+search measured 10 codes and wrote code 16, at 4.60 dBm with slopes of
+3.41 and 3.20 on the lower and upper sidebands (iip3 bench, tt,
 extracted).
 
 Behavioural model
@@ -269,9 +360,9 @@ code from DC sweeps of the extracted core about that code's bias point, and
 take its capacitances, their slopes with vgs and its drain noise from .ac and
 .noise runs of the same core. The DAC becomes its output current and
 admittance at the code, while the replica, the test multiplexer and the
-passives stay as they are. One two-tone run at code 15 then took 4.2 to
-9.1 s against 14 to 33 s on transistors (model bench, one signoff sim of
-each corner, wall time with other runs beside it).
+passives stay as they are. One two-tone run at code 15 then took 30 to
+34 s against 81 to 106 s on transistors (model bench, signoff run, wall
+time with many other runs beside it).
 
 .. list-table::
    :header-rows: 1
@@ -285,75 +376,75 @@ each corner, wall time with other runs beside it).
      - NF, transistors / model (dB)
    * - tt
      - 0
-     - -5.11
-     - -5.74
-     - 13.32 / 13.14
-     - -22.65 / -22.22
+     - -5.04
+     - -5.69
+     - 13.27 / 13.10
+     - -22.72 / -22.28
      - 2.99 / 3.17
    * - tt
      - 15
-     - 5.24
-     - 4.15
-     - 14.97 / 14.80
-     - -17.20 / -17.18
+     - 5.00
+     - 4.35
+     - 14.93 / 14.75
+     - -17.23 / -17.21
      - 2.42 / 2.60
    * - tt
      - 31
-     - 0.99
-     - 2.32
-     - 15.88 / 15.71
-     - -14.28 / -14.28
+     - 0.88
+     - 2.19
+     - 15.83 / 15.67
+     - -14.30 / -14.29
      - 2.14 / 2.30
    * - ss_cold
      - 0
-     - -6.31
-     - -6.82
-     - 13.57 / 13.41
-     - -19.35 / -19.28
+     - -6.27
+     - -6.79
+     - 13.51 / 13.34
+     - -19.37 / -19.30
      - 2.48 / 2.65
    * - ss_cold
      - 15
-     - 1.25
-     - 0.50
-     - 15.17 / 15.01
-     - -15.08 / -15.17
+     - 1.23
+     - 0.53
+     - 15.10 / 14.95
+     - -15.09 / -15.18
      - 2.02 / 2.18
    * - ss_cold
      - 31
-     - 1.21
-     - 2.65
-     - 16.04 / 15.91
-     - -12.72 / -12.80
+     - 1.06
+     - 2.48
+     - 15.98 / 15.84
+     - -12.73 / -12.81
      - 1.79 / 1.92
    * - ff_hot
      - 0
-     - -4.35
-     - -4.98
-     - 12.96 / 12.76
-     - -27.26 / -25.82
-     - 3.61 / 3.79
+     - -4.28
+     - -4.93
+     - 12.93 / 12.73
+     - -27.51 / -26.02
+     - 3.60 / 3.78
    * - ff_hot
      - 15
-     - 4.68
-     - 4.22
-     - 14.70 / 14.48
-     - -20.38 / -20.07
-     - 2.93 / 3.11
+     - 4.56
+     - 4.50
+     - 14.67 / 14.45
+     - -20.45 / -20.13
+     - 2.92 / 3.11
    * - ff_hot
      - 31
-     - 0.21
+     - 0.19
      - 1.09
-     - 15.66 / 15.45
-     - -16.47 / -16.29
+     - 15.63 / 15.41
+     - -16.52 / -16.33
      - 2.58 / 2.76
 
 Gain, S11 and NF are at 2.44 GHz at the corner's own temperature, from the
 model bench (extracted blocks for the transistors). The model is within
 1.5 dB at the three codes, but its peak is not where the transistors' is.
-At tt its curve has one maximum, at code 19 (+7.85 dBm, with IM3 slopes
-outside the valid range), and its best valid code is 22 (+5.19 dBm, trim
-bench), while the transistors' code sweep peaks at code 15 (+5.24 dBm, also
-outside) and has its best valid code at 16 (+4.99 dBm) (`make code-sweep`),
+At tt its curve has one maximum, at code 19 (+7.35 dBm, with IM3 slopes
+outside the valid range), and its best valid code is 22 (+4.84 dBm, trim
+bench), while the transistors' code sweep peaks at code 15 (+5.01 dBm, also
+outside) and has its best valid code at 16 (+4.59 dBm) (`make code-sweep`),
 so a code trimmed on the model would be about four codes high on silicon. The model serves the trim row, which
 judges the search against the model's own best code, and the datasheet's
 code sweep. It does not replace the transistor search of the iip3 bench.
@@ -391,8 +482,8 @@ Performance
 
 The figures below come from the sign-off run of signoff/thetalin.toml in
 CI and from `signoff sim signoff/thetalin.toml BENCH --corner CORNER` of the
-same benches, with lna_core, lna_replica and lna_dac simulated from
-their extracted layouts (capacitance only) and the test multiplexer on its
+same benches, with lna_core, lna_replica, lna_dac and lna_gainstep simulated
+from their extracted layouts (capacitance only) and the test multiplexer on its
 schematic with estimated wire loads. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff,
 1.98 V, 85 C, low resistance and capacitance). The ac, stab and testpin
@@ -412,13 +503,13 @@ yet.
      - Limit
      - Run
    * - Gain, source EMF to rf_out, 2.44 GHz, worst code (dB)
-     - 13.32
-     - 12.11 (ss, 85 C)
-     - 13.94
+     - 13.27
+     - 12.04 (ss, 85 C)
+     - 13.90
      - at least 10
      - ac bench, every corner
    * - Gain at the trimmed code 16 (dB)
-     - 15.06
+     - 15.00
      - not recorded
      - not recorded
      - at most 14 (plan, open)
@@ -430,63 +521,63 @@ yet.
      - at most 4.5 (3.0 stretch, met at tt)
      - ac bench, every corner
    * - S11, 2.40 to 2.48 GHz, worst code (dB)
-     - -14.2
+     - -14.3
      - -16.3
-     - -12.6 (ss, -20 C)
+     - -12.7 (ss, -20 C)
      - at most -7
      - ac bench, every corner
    * - Stability, mu over 0.1 to 20 GHz
-     - 1.036
+     - 1.035
      - 1.030 (ss, 85 C)
-     - 1.045
+     - 1.044
      - at least 1
      - stab bench, every corner
    * - Trimmed code
      - 16
      - 16 (tt)
-     - 21 (ss_cold)
+     - 20 (ss_cold)
      - 1 to 30
-     - iip3 bench, tt, ss_cold, ff_hot (18)
+     - iip3 bench, tt, ss_cold, ff_hot (17)
    * - IIP3 at the trimmed code (dBm)
-     - 4.99
-     - 2.15 (ss_cold)
-     - 4.99 (tt)
+     - 4.60
+     - 1.96 (ss_cold)
+     - 4.60 (tt)
      - at least -12, -10 at tt (-5 stretch)
-     - iip3 bench, tt, ss_cold, ff_hot (2.90)
+     - iip3 bench, tt, ss_cold, ff_hot (3.29)
    * - IM3 slopes at the trimmed code, lower / upper sideband (dB/dB)
-     - 3.49 / 3.26
-     - 2.54 / 2.60 (ff_hot)
-     - 3.49 / 3.26 (tt)
+     - 3.41 / 3.20
+     - 2.51 / 2.59 (ff_hot)
+     - 3.41 / 3.20 (tt)
      - 2.5 to 3.5, both
-     - iip3 bench, tt, ss_cold (3.08 / 2.97), ff_hot
+     - iip3 bench, tt, ss_cold (3.08 / 2.99), ff_hot
    * - Supply power at the trimmed code (mW)
-     - 5.96
+     - 5.98
      - tt only
      - tt only
      - at most 12, at tt
      - iip3 bench, tt
    * - IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm)
-     - 0.33 (-20 C end)
-     - 0.33 (tt, -20 C)
-     - 1.47 (ss_cold, -20 C)
+     - 0.17 (-20 C end)
+     - 0.16 (ff_hot, -20 C)
+     - 1.29 (ss_cold, -20 C)
      - at least -12
      - iip3held bench, every corner
    * - IM3 slope of the held code at the end that sets its figure, sideband farthest from 3 (dB/dB)
-     - 2.88 (-20 C)
-     - 2.69 (ff_hot, 85 C)
+     - 2.87 (-20 C)
+     - 2.87 (ff_hot, -20 C)
      - 2.90 (ss_cold, -20 C)
      - 2.5 to 3.5
      - iip3held bench, every corner
    * - Test-pin error, 20 times the copy against the core (%)
-     - 0.59
+     - 0.60
      - 0.10
-     - 2.08 (ss, 85 C)
+     - 2.09 (ss, 85 C)
      - at most 5
      - testpin bench, every corner
    * - Test-pin error, sigma of 20 mismatch samples (%)
-     - 3.49
-     - 3.01 (ff)
-     - 4.00 (ss)
+     - 2.39
+     - 2.24 (ff)
+     - 2.44 (ss)
      - reported
      - testpin bench, every corner (ss and ff from the samples' run logs)
    * - Core current at code 0 (mA)
@@ -502,9 +593,9 @@ yet.
      - 3.6 to 4.4
      - testpin bench, every corner
    * - Smallest step between codes, 20 mismatch samples (uA)
-     - 57.9
-     - 55.8 (ss)
-     - 67.3
+     - 57.8
+     - 55.6 (ss)
+     - 67.0
      - at least 1
      - testpin bench, every corner
    * - Replica stack top at code 31 (V)
@@ -514,21 +605,21 @@ yet.
      - at most 1.25
      - testpin bench, every corner
    * - Whole circuit, code 1 over the serial port while asleep, gain 2 us after wake-up (dB)
-     - 13.44
-     - 13.12 (ff_hot)
-     - 13.63 (ss_cold)
+     - 13.39
+     - 13.09 (ff_hot)
+     - 13.57 (ss_cold)
      - at least 10
      - chip bench, every corner
    * - Model IIP3 against transistors, worst of codes 0, 15 and 31 (dB)
-     - 1.33
-     - 0.88 (ff_hot)
-     - 1.44 (ss_cold)
+     - 1.31
+     - 0.90 (ff_hot)
+     - 1.43 (ss_cold)
      - at most 1.5
      - model bench, every corner
    * - IIP3 at the procedure's code below the best of all 32 codes, model (dB)
      - 0
      - 0 (tt)
-     - 0.038 (ss_cold)
+     - 0.028 (ss_cold)
      - at most 1.0
      - trim bench, every corner
    * - Register routing violations after the stock flow
@@ -564,7 +655,7 @@ yet.
    * - Pin current with en low (uA)
      - 0.011
      - 0.008 (ss, -20 C)
-     - 0.221 (ff, 85 C)
+     - 0.239 (ff, 85 C)
      - at most 0.5
      - powerdown bench, every corner
    * - Wake-up to 1% of core current, code 31 (us)
@@ -582,16 +673,16 @@ yet.
 
 The gain at the trimmed code is over the 14 dB that the plan set to hold the
 swing at the off mixer switch. At the fast, hot, high-resistance crossing
-the swing came to about 0.24 V peak at code 8 with IM3 slopes of 2.71 and
-3.26 and 7.53 dBm, so that run showed no IIP3 cost (crossing run, iip3 bench,
-extracted). The row stays open.
+the search wrote code 7, where two -30 dBm tones give -8.6 dBm per tone at
+rf_out, at 5.42 dBm with IM3 slopes of 2.65 and 2.84 (crossing run, iip3
+bench, extracted, lg low). The row stays open.
 
 Curves at tt
 ------------
 
 The curves in this section come from `make datasheet`, one run at tt
-(1.8 V) with plain ngspice on the extracted core, replica and DAC and the
-schematic of the rest. The small-signal deck (datasheet_ac bench) gets the
+(1.8 V) with plain ngspice on the extracted core, replica, DAC and gain step
+and the schematic of the rest. The small-signal deck (datasheet_ac bench) gets the
 same cell netlists as the sign-off ac bench, and its points at 2.44 GHz
 agree with that bench at codes 0 and 31. The two-tone runs (power_sweep and
 held_sweep benches) collapse the core's parallel fingers into one instance
@@ -613,29 +704,38 @@ each, as the iip3 bench does.
      - S11, worst over 2.40 to 2.48 GHz (dB)
      - Gain peak
    * - 0
-     - 13.32
-     - 12.90 to 13.71
+     - 13.27
+     - 12.85 to 13.68
      - 2.99
-     - -20.8
-     - 15.46 dB at 2.10 GHz
+     - -20.9
+     - 15.35 dB at 2.12 GHz
    * - 15
-     - 14.97
-     - 14.57 to 15.36
+     - 14.93
+     - 14.52 to 15.32
      - 2.42
-     - -16.9
-     - 17.25 dB at 2.08 GHz
+     - -17.0
+     - 17.13 dB at 2.08 GHz
    * - 31
-     - 15.88
-     - 15.49 to 16.26
+     - 15.83
+     - 15.43 to 16.22
      - 2.14
-     - -14.2
-     - 18.28 dB at 2.06 GHz
+     - -14.3
+     - 18.16 dB at 2.06 GHz
 
 The gain peaks near 2.08 GHz, set by the load, and the band lies on the
 falling side of the response. At code 15 the gain drops by 0.8 dB from 2.40
-to 2.48 GHz and is 2.7 dB under its peak at 2.48 GHz. The noise figure is
+to 2.48 GHz and is 2.6 dB under its peak at 2.48 GHz. The noise figure is
 lowest near 2.04 to 2.08 GHz (2.27 dB at code 15) (datasheet_ac bench, tt,
 extracted).
+
+.. figure:: images/datasheet_gain_modes.png
+   :width: 90%
+
+   Gain and S11 in both modes at code 16, the code written at tt
+   (datasheet_ac bench, tt, 27 C, extracted).
+
+At 2.44 GHz and code 16 the gain is 15.00 dB with lg low and -2.45 dB with
+lg high, and S11 is -17.0 and -17.4 dB (datasheet_ac bench, tt, extracted).
 
 .. figure:: images/datasheet_intercept.png
    :width: 90%
@@ -646,15 +746,15 @@ extracted).
 
 The output levels are per tone at rf_out, referred to 50 ohm, and the input
 is the available power of each tone. At -35 dBm the 1:1 and 3:1 lines of
-the worse (upper) sideband cross at +5.3 dBm in and +26.3 dBm out. The -35
-and -30 dBm points give +4.99 dBm with slopes of 3.49 and 3.26 on the lower
-and upper sidebands, as the iip3 bench does at tt. From -35 to -27.5 dBm
+the worse (upper) sideband cross at +4.8 dBm in and +25.8 dBm out. The -35
+and -30 dBm points give +4.59 dBm with slopes of 3.41 and 3.20 on the lower
+and upper sidebands, as the code sweep does at tt. From -35 to -27.5 dBm
 both IM3 products stay within 2 dB of the 3:1 line. Above -25 dBm the IM3
-rises faster (4.9 dB/dB for the lower product from -22.5 to -20 dBm), and
-the supply current climbs from 3.29 mA at -35 dBm to 3.97 mA at -20 dBm.
+rises faster (4.8 dB/dB for the lower product from -22.5 to -20 dBm), and
+the supply current climbs from 3.30 mA at -35 dBm to 3.98 mA at -20 dBm.
 
 Below -35 dBm the IM3 points leave the line and flatten near -115 dBm at
--45 and -42.5 dBm, while the guard bins read 10 to 15 dB lower. The
+-45 and -42.5 dBm, while the guard bins read 9 to 15 dB lower. The
 transient's IM3 floor in this setup is therefore near -115 dBm, about 20 dB
 under the -35 dBm point that the trim uses (power_sweep bench, tt,
 extracted).
@@ -677,40 +777,40 @@ The held sweep keeps code 16, the code that the search writes at tt and
      - Worse sideband
      - Valid
    * - -20
-     - 0.33
-     - 2.93 / 2.88
+     - 0.17
+     - 2.92 / 2.87
      - upper
      - yes
    * - 0
-     - 1.93
-     - 3.04 / 2.95
+     - 1.71
+     - 3.02 / 2.95
      - upper
      - yes
    * - 27
-     - 4.99
-     - 3.49 / 3.26
+     - 4.60
+     - 3.41 / 3.20
      - upper
      - yes
    * - 50
-     - 7.48
-     - 4.05 / 5.40
+     - 7.65
+     - 4.17 / 4.83
      - lower
      - no
    * - 85
-     - 3.85
-     - 2.71 / 2.65
+     - 4.15
+     - 2.72 / 2.65
      - lower
      - yes
 
 At 50 C both slopes lie outside the 2.5 to 3.5 that the trim accepts, so
-the 7.48 dBm there is not a valid intercept. The iip3held bench measures
+the 7.65 dBm there is not a valid intercept. The iip3held bench measures
 only the ends of the range, and at -20 C this sweep gives the same
-0.33 dBm as that bench at tt (held_sweep bench, tt, extracted).
+0.17 dBm as that bench at tt (held_sweep bench, tt, extracted).
 
 Layout
 ------
 
-The three drawn blocks are shown below as written by `make images` from the
+The four drawn blocks are shown below as written by `make images` from the
 GDS of `make layout`.
 
 .. figure:: images/lna_core.png
@@ -727,3 +827,8 @@ GDS of `make layout`.
    :width: 50%
 
    lna_dac, 147.8 by 232.7 um.
+
+.. figure:: images/lna_gainstep.png
+   :width: 50%
+
+   lna_gainstep, 20.1 by 10.1 um.

@@ -6,11 +6,13 @@ was drawn. Each finding is kept below with the run that covers it now. A
 second set of cases (S1, S2) came from a later reading of the plan and the
 specification, and R13 to R19 from the current maps of the first transistor
 circuit and a review of a raised-drain bias. R24, R27 and R29 are
-the cases of the power-down mode. R28 came from a two-tone run
+the cases of the power-down mode, and R20 to R22 and R38 those of the
+low-gain mode. R28 came from a two-tone run
 made apart from the project's measurement code, which agreed with the iip3
 bench on the IM3 levels but not on the rule that judged them, and R30 and
 R31 from a reading of the signed-off design's reports. Status is as of the
-drawn core, replica and DAC, simulated from their extracted netlists.
+drawn core, replica, DAC and gain step, simulated from their extracted
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +149,8 @@ drawn core, replica and DAC, simulated from their extracted netlists.
        (`make map-landed`).
      - serious
      - A 10 pF cascode gate bypass, 20 native cascode devices of 80/0.65 um,
-       M1 at 400 um and Ld at 5.6 nH put one maximum at 2.9 mA at tt
-       (`make map-design_extracted`).
+       M1 at 400 um and Ld at 5.6 nH (5.4 nH since the low-gain shunt) put
+       one maximum at 2.9 mA at tt (`make map-design_extracted`).
      - Project row trim_interior (written code 1 to 30, every corner), the
        32-code sweep at tt (`make code-sweep`) and the current maps in
        doc/maps.
@@ -194,8 +196,56 @@ drawn core, replica and DAC, simulated from their extracted netlists.
      - The design's extracted map has one maximum between 1.1 and 9.7 mA.
      - The 32-code sweep at tt, and the trim row (trim bench, the search on
        the model against the best of all 32 codes), met at every corner:
-       0 dB at tt, 0.038 dB at ss_cold and 0 dB at ff_hot. The model's
+       0 dB at tt, 0.017 dB at ss_cold and 0 dB at ff_hot. The model's
        curve at tt has one maximum, at code 19.
+   * - R20
+     - The load at d is a detuned tank of about 137 ohm at 2.44 GHz, so a
+       50 to 60 ohm shunt gives a step of only 10 to 11 dB and leaves
+       0.31 to 0.36 V peak at rf_out for a -10 dBm tone.
+     - serious
+     - The low-gain row is the gain itself, source EMF to rf_out, at most
+       1.9 dB at every corner and temperature, judged at the worst code so
+       that it holds at any trimmed code. The step is printed beside it, and
+       the onetone bench reads the peak at rf_out for -10 dBm.
+     - low_gain row met at every corner and temperature, worst 0.36 dB
+       (ss_cold, 85 C), steps of 14.6 to 20.2 dB (ac bench, extracted).
+       low_gain_swing row, worst 0.234 V at ss_cold (onetone bench).
+   * - R21
+     - A pfet shunt on d cannot have both low resistance and low
+       capacitance, and the retune for it costs about 1.5 dB at every code.
+     - serious
+     - No pfet on d. Current steering in the cascode and an nfet shunt were
+       compared at tt (doc/maps/gainstep_candidates.rst). Steering raised
+       the high gain by 1.6 dB, left 2.58 dB in low gain at code 16 and lost
+       the sharp IIP3 peak, so the design has the nfet shunt, 34/0.15 um, on
+       the tap of Cout, with Ld at 5.4 nH for its off capacitance.
+     - high_gain_cost row at every corner and temperature, worst 0.071 dB
+       (ss_cold, 85 C) against the design before the mode (modecost
+       bench). Code sweep and current map redone (`make code-sweep`,
+       `make map-design_extracted`): best valid code 16 at +4.60 dBm, one
+       maximum.
+   * - R22
+     - An off switch on an RF node conducts at the high-gain swing, about
+       0.24 V peak at ff, 85 C, high resistance.
+     - serious
+     - The shunt sits on the tap of Cout, which a divider holds near 0.5 V
+       with lg low, so its gate is below both ends by more than the swing.
+       On rf_out at 0 V, with its gate at 0 V too, it pulled the held IM3
+       slope at 85 C to 2.40 at ff_hot and 2.47 at ss_cold (see the note on
+       the low-gain mode).
+     - im3_slope_held row at every corner, worst 2.87 (ff_hot). The shunt
+       passes 0.81 nA at ff_hot with the tap 0.24 V above its bias
+       (lna_gainstep dc bench). The iip3 bench at the ff, 85 C,
+       high-resistance crossing with lg low is in doc/crossings.rst.
+   * - R38
+     - The low-gain budget left out NF, which the stretch row holds to
+       0.01 dB. About 14 fF at x or 31 fF at d uses it up.
+     - serious
+     - The mode leaves the core alone. The shunt's off capacitance reaches
+       d through Cout's first half, and Ld of 5.4 nH re-centres the tank
+       for it.
+     - nf_stretch row at tt with the shunt in place and lg low: 2.988 dB,
+       from 2.990 dB before the mode (ac bench, extracted).
    * - R24
      - Power-down leaves the reference running. With en low the 20 uA of
        iref still flows through the reference diode, and the register's
@@ -211,7 +261,7 @@ drawn core, replica and DAC, simulated from their extracted netlists.
        for the flops with an enable, no port buffers and no non-inverting
        gates), and the flow_netlist row runs the register's testbench on
        the routed netlist to cover the new flop mapping.
-     - sleep_current row at every corner and temperature, worst 0.22 uA
+     - sleep_current row at every corner and temperature, worst 0.24 uA
        (ff_hot, 85 C), with at most 31 pA into iref (powerdown bench,
        extracted). register_leakage row 0.481 uA (flow bench), from
        0.890 uA with the stock settings. flow_netlist row, 420 checks
@@ -256,8 +306,8 @@ drawn core, replica and DAC, simulated from their extracted netlists.
        other end's at both powers, and otherwise the slope row fails.
      - pytest cases with one valid and one invalid sideband (search, best
        of 32, intercept) and for the held bench's ends. iip3 bench: code 16
-       at tt (4.99 dBm, slopes 3.49 / 3.26), 21 at ss_cold (2.15 dBm,
-       3.08 / 2.97), 18 at ff_hot (2.90 dBm, 2.54 / 2.60). Trim row met at
+       at tt (4.60 dBm, slopes 3.41 / 3.20), 20 at ss_cold (1.97 dBm,
+       3.09 / 2.99), 17 at ff_hot (3.29 dBm, 2.50 / 2.58). Trim row met at
        every corner.
    * - R30
      - The im3_slope row printed the written code's worse-sideband slope,
@@ -269,8 +319,8 @@ drawn core, replica and DAC, simulated from their extracted netlists.
        sidebands' slopes.
      - pytest case of the search with each sideband farthest from 3 in
        turn, and the im3_slope row at every corner (iip3 bench, extracted):
-       3.49 at tt (3.49 / 3.26), 3.08 at ss_cold (3.08 / 2.97) and 2.54 at
-       ff_hot (2.54 / 2.60).
+       3.41 at tt (3.41 / 3.20), 3.09 at ss_cold (3.09 / 2.99) and 2.50 at
+       ff_hot (2.50 / 2.58), the last 0.003 from the limit.
    * - R31
      - The held rule compares each end's single-power IIP3s, which is IM3
        relative to the tones, while its code, note and row text said IM3.

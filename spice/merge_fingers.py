@@ -118,6 +118,10 @@ def join_middle_nodes(lines, ports):
         elif match:
             for net in match.groups()[:4]:
                 uses.setdefault(net, []).append(("other", None))
+        elif not CAPACITOR.match(line):
+            # any other element (a resistor, say) keeps its nets out of the stacks
+            for net in [field for field in line.split()[1:] if "=" not in field]:
+                uses.setdefault(net, []).append(("other", None))
 
     private = {net for net, items in uses.items()
                if net not in ports and len(items) == 2 and all(kind == "end" for kind, _ in items)}

@@ -1,5 +1,5 @@
 * thetalin: analog top level, core with its passives, bias and test pin
-.subckt thetalin rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en vdd vss
+.subckt thetalin rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en lg vdd vss
 
 * input match
 * 10 pF is -j6.5 ohm at 2.44 GHz, absorbed in Lg
@@ -13,9 +13,14 @@ XRB vb g vss sky130_fd_pr__res_high_po w=1 l=28
 
 * core and load
 XCORE g s d top vss lna_core
-* 5.6 nH tunes the drain with the drawn core's capacitance, which sharpens the IIP3 peak
-XLD vdd d ind_q10 l=5.6n
-XCOUT d rf_out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* Ld tunes the drain with the drawn core's capacitance, which sharpens the IIP3
+* peak. It was 5.6 nH before the low-gain shunt, whose off capacitance on the tap
+* took 0.26 dB of gain at code 16. 5.4 nH gives that back.
+XLD vdd d ind_q10 l=5.4n
+* Cout in two halves of 2.5 pF, with the low-gain shunt on the tap between them
+XCOUT1 d tap sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCOUT2 tap rf_out sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XGS tap lg sleep vdd vss lna_gainstep
 
 * bias
 XDAC iref top trim0 trim1 trim2 trim3 trim4 en sleep vdd vss lna_dac

@@ -27,9 +27,24 @@ def build_deck(deck, header, netlist, root):
                       f".include {Path(netlist).resolve()}", *body]) + "\n"
 
 
+def renamed_top(path, name):
+    """A top-level netlist with its thetalin subcircuit renamed, so that a deck can hold both."""
+    lines = Path(path).read_text().splitlines()
+    heads = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "thetalin"]]
+    ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".ends", "thetalin"]]
+    if len(heads) != 1 or len(ends) != 1:
+        raise twotone.SimulationError(f"{path} does not hold exactly one thetalin subcircuit")
+    lines[heads[0]] = " ".join([".subckt", name, *lines[heads[0]].split()[2:]])
+    lines[ends[0]] = f".ends {name}"
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck", help="bench deck, written as for signoff (cells by name, {vdd}, $ROOT)")
+    parser.add_argument("--reference", type=Path, metavar="TOP",
+                        help="also write thetalin_reference.spice, this top level renamed thetalin_reference, "
+                             "for the deck to include")
     args = parser.parse_args(argv)
 
     header, netlist, _ = twotone.signoff_setup()
@@ -40,6 +55,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     collapsed = twotone.collapsed_netlist(netlist, folder)
+    if args.reference:
+        (folder / "thetalin_reference.spice").write_text(renamed_top(args.reference, "thetalin_reference"))
     (folder / "deck.sp").write_text(build_deck(args.deck, header, collapsed, twotone.ROOT))
     twotone.write_spiceinit(folder)
     log = folder / "ngspice.log"

@@ -253,7 +253,7 @@ def bias_deck(setup, codes, top="probe_top.spice", subckt="thetalin_probe", prob
     lines += [f".include {WIRES}",
               f".include {MIXER}",
               f".include {top}", "",
-              f"XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd vdd 0 {subckt}",
+              f"XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd 0 vdd 0 {subckt}",
               "XMIX rf_out 0 mixer_load",
               f"VDD vdd 0 DC {setup.vdd:g}",
               f"IREF 0 iref DC {twotone.IREF_A:g}",

@@ -20,6 +20,7 @@ CELL_FILES = [
     ROOT / "spice" / "lna_replica.spice",
     ROOT / "spice" / "lna_dac.spice",
     ROOT / "spice" / "lna_testmux.spice",
+    ROOT / "spice" / "lna_gainstep.spice",
 ]
 
 # Top level and the estimated wire loads of the block not drawn
@@ -139,7 +140,7 @@ def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=frame.SEL_O
     lines.append("")
 
     # Device under test
-    lines.append("XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd vdd 0 thetalin")
+    lines.append("XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd 0 vdd 0 thetalin")
     lines.extend(load_lines)
     lines.append("")
 

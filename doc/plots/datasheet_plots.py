@@ -24,6 +24,8 @@ POWER_LINE = re.compile(
 HELD_LINE = re.compile(
     rf"^temp {NUMBER} C: code (\d+), iip3 {NUMBER} dBm, sideband (lower|upper), "
     rf"slopes {NUMBER} / {NUMBER}, (valid|not valid)$")
+MODE_LINE = re.compile(
+    rf"^mode ([01]) code (\d+): freq {NUMBER} GHz, gain {NUMBER} dB, nf {NUMBER} dB, s11 {NUMBER} dB$")
 MODEL_LINE = re.compile(rf"^model code (\d+): iip3 {NUMBER} dBm, slopes {NUMBER} / {NUMBER}, (valid|not valid)$")
 SLOPES_CELL = re.compile(rf"^{NUMBER} / {NUMBER}$")
 RUN_CODE = re.compile(r"\bcode (\d+)\b")
@@ -37,12 +39,14 @@ CODE_SWEEP_HEADER = ["Code", "Core current (mA)", "IIP3 (dBm)", "IM3 slopes, low
 
 LOG_NAMES = {
     "ac": "ac_tt.log",
+    "modes": "modes_tt.log",
     "power": "power_tt.log",
     "held": "held_tt.log",
     "model": "trim_model_tt.log",
 }
 IMAGE_NAMES = {
     "ac": "datasheet_small_signal.png",
+    "modes": "datasheet_gain_modes.png",
     "power": "datasheet_intercept.png",
     "held": "datasheet_iip3_temperature.png",
     "code": "datasheet_iip3_code.png",
@@ -117,6 +121,22 @@ def parse_ac(path):
     if len(grid) < 2 or any(b <= a for a, b in zip(grid, grid[1:])):
         raise LogError(f"{path}: frequencies do not rise in at least two points")
     return label, curves
+
+
+def parse_modes(path):
+    """Label, code and {mode: {"freq", "gain", "nf", "s11"}}, mode 0 high gain and 1 low gain."""
+    label, matches = read_run_log(path, "datasheet_ac", MODE_LINE)
+    codes = {int(match.group(2)) for match in matches}
+    if len(codes) != 1:
+        raise LogError(f"{path}: the modes were run at codes {sorted(codes)}, not at one code")
+    curves = {}
+    for match in matches:
+        curve = curves.setdefault(int(match.group(1)), {"freq": [], "gain": [], "nf": [], "s11": []})
+        for key, text in zip(("freq", "gain", "nf", "s11"), match.groups()[2:]):
+            curve[key].append(float(text))
+    if sorted(curves) != [0, 1] or curves[0]["freq"] != curves[1]["freq"]:
+        raise LogError(f"{path}: both modes are needed over the same frequencies")
+    return label, codes.pop(), curves
 
 
 def parse_power(path):
@@ -239,6 +259,23 @@ def plot_ac(label, curves, path):
     axes[0].set_title("Gain (source EMF to rf_out), noise figure and S11", fontsize=10)
     axes[-1].set_xlabel("Frequency (GHz), BLE band shaded")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, f"Run: {label}.")
+    return save(figure, path)
+
+
+def plot_modes(label, code, curves, path):
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    names = {0: "high gain (lg low)", 1: "low gain (lg high)"}
+    for axis, (key, title) in zip(axes, (("gain", "Gain (dB)"), ("s11", "S11 (dB)"))):
+        for mode in (0, 1):
+            axis.plot(curves[mode]["freq"], curves[mode][key], label=names[mode])
+        axis.axvspan(*BAND_GHZ, color="0.9", zorder=0)
+        axis.set_ylabel(title)
+        axis.grid(True, alpha=0.4)
+    axes[0].legend(loc="lower left", fontsize=8)
+    axes[0].set_title(f"Gain (source EMF to rf_out) and S11 in both modes, code {code}", fontsize=10)
+    axes[-1].set_xlabel("Frequency (GHz), BLE band shaded")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     footnote(figure, f"Run: {label}.")
     return save(figure, path)
 
@@ -376,6 +413,7 @@ def main(argv=None):
 
     steps = {
         "ac": lambda: plot_ac(*parse_ac(log("ac")), args.images / IMAGE_NAMES["ac"]),
+        "modes": lambda: plot_modes(*parse_modes(log("modes")), args.images / IMAGE_NAMES["modes"]),
         "power": lambda: plot_power(*parse_power(log("power")), args.images / IMAGE_NAMES["power"]),
         "held": lambda: plot_held(*parse_held(log("held")), args.images / IMAGE_NAMES["held"]),
         "code": lambda: plot_code(

@@ -217,3 +217,4 @@ def test_decks_connect_every_port_of_the_top_level(tmp_path):
         nodes = instance_nodes(deck)
         assert len(nodes) == len(ports)
         assert nodes[ports.index("en")] == nodes[ports.index("vdd")]
+        assert nodes[ports.index("lg")] == "0"

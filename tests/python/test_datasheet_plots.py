@@ -25,6 +25,22 @@ def test_ac_log():
     assert curves[31]["s11"][1] == pytest.approx(-13.3268)
 
 
+def test_modes_log():
+    label, code, curves = plots.parse_modes(CASES / "datasheet_modes.log")
+    assert label.startswith("datasheet_ac, plain ngspice at tt")
+    assert code == 16
+    assert sorted(curves) == [0, 1]
+    assert curves[1]["freq"] == [2.42, 2.44, 2.46]
+    assert curves[0]["gain"][1] - curves[1]["gain"][1] == pytest.approx(17.8881)
+
+
+def test_modes_log_needs_both_modes(tmp_path):
+    lines = (CASES / "datasheet_modes.log").read_text().splitlines()
+    (tmp_path / "high.log").write_text("\n".join(line for line in lines if not line.startswith("mode 1")))
+    with pytest.raises(LogError, match="both modes"):
+        plots.parse_modes(tmp_path / "high.log")
+
+
 def test_power_log():
     label, code, points = plots.parse_power(CASES / "datasheet_power.log")
     assert code == 15
@@ -66,6 +82,7 @@ def test_code_sweep_table():
 
 @pytest.mark.parametrize("parser, name", [
     (plots.parse_ac, "datasheet_ac_garbled.log"),
+    (plots.parse_modes, "datasheet_modes_garbled.log"),
     (plots.parse_power, "datasheet_power_garbled.log"),
     (plots.parse_held, "datasheet_held_garbled.log"),
     (plots.parse_model, "trim_model_garbled.log"),
@@ -82,7 +99,7 @@ def test_wrong_run_line_fails():
 
 
 @pytest.mark.parametrize("parser", [
-    plots.parse_ac, plots.parse_power, plots.parse_held, plots.parse_model, plots.parse_code_sweep])
+    plots.parse_ac, plots.parse_modes, plots.parse_power, plots.parse_held, plots.parse_model, plots.parse_code_sweep])
 def test_missing_file_fails(parser, tmp_path):
     with pytest.raises(LogError, match="not found"):
         parser(tmp_path / "absent.log")
@@ -91,8 +108,8 @@ def test_missing_file_fails(parser, tmp_path):
 def test_missing_model_log_fails_after_the_other_plots(tmp_path, capsys):
     logs, images = tmp_path / "logs", tmp_path / "images"
     logs.mkdir()
-    for case, name in (("datasheet_ac.log", "ac"), ("datasheet_power.log", "power"),
-                       ("datasheet_held.log", "held")):
+    for case, name in (("datasheet_ac.log", "ac"), ("datasheet_modes.log", "modes"),
+                       ("datasheet_power.log", "power"), ("datasheet_held.log", "held")):
         shutil.copy(CASES / case, logs / plots.LOG_NAMES[name])
 
     status = plots.main(["--logs", str(logs), "--images", str(images),
@@ -100,4 +117,4 @@ def test_missing_model_log_fails_after_the_other_plots(tmp_path, capsys):
     assert status == 1
     assert "trim_model_tt.log: not found" in capsys.readouterr().err
     written = sorted(path.name for path in images.iterdir())
-    assert written == sorted(plots.IMAGE_NAMES[name] for name in ("ac", "power", "held"))
+    assert written == sorted(plots.IMAGE_NAMES[name] for name in ("ac", "modes", "power", "held"))

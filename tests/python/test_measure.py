@@ -347,7 +347,7 @@ def test_unknown_column(tmp_path):
 
 STAND_IN = """\
 * stand-in thetalin: 50 ohm input, cubic output, 1 kohm supply load
-.subckt thetalin rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en vdd vss
+.subckt thetalin rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en lg vdd vss
 RIN rf_in vss 50
 BOUT rf_out vss V=10*V(rf_in)-40*V(rf_in)*V(rf_in)*V(rf_in)
 RLOAD vdd vss 1k

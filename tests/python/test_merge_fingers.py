@@ -91,6 +91,10 @@ def test_unit_stacks_join_on_their_middle_node():
     assert "C3 mid3 out 1f" in text
 
 
-def test_stack_node_used_by_another_element_fails():
-    with pytest.raises(merge.NetlistError, match="stack node"):
-        merge.rewrite(STACKS.replace("C3 mid3 out 1f", "C3 mid3 out 1f\nR0 mid2 vdd 1k"), "test")
+def test_node_of_another_element_is_no_stack_node():
+    # a resistor on mid2 (as on the gain step's driver output) keeps that stack apart
+    text = merge.rewrite(STACKS.replace("C3 mid3 out 1f", "C3 mid3 out 1f\nX9 mid2 bias vdd sky130_fd_pr__res_high_po_0p35 l=14"), "test")
+    assert "X9 mid2 bias vdd sky130_fd_pr__res_high_po_0p35 l=14" in text
+    merged = devices(text)
+    assert any(line[1] == "mid2" or line[3] == "mid2" for line in merged)
+    assert not any(line[-1] == "m=2" and "mid1" in line[1:5] for line in merged)

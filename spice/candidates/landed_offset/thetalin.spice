@@ -1,7 +1,7 @@
 * thetalin: analog top level, core with its passives, bias and test pin
 * Candidate "landed_offset": landed, with the core cascode gate 0.45 V above the replica top
-.subckt thetalin rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en vdd vss
-* en is left open, this circuit had no power-down
+.subckt thetalin rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien en lg vdd vss
+* en and lg are left open, this circuit had no power-down and no low-gain mode
 
 * input match
 * 10 pF is -j6.5 ohm at 2.44 GHz, absorbed in Lg

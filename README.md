@@ -4,9 +4,9 @@ thetalin is a 2.44 GHz low-noise amplifier for a Bluetooth Low Energy receiver o
 
 ```
                               VDD ─ Ld ─┐
- antenna ── rf_in ─ Cin ─ Lg ─ g ──[ lna_core ]── d ─ Cout ── rf_out ──> mixer switches
-                               │        │  │
-                               RB       s  cas
+ antenna ── rf_in ─ Cin ─ Lg ─ g ──[ lna_core ]── d ─ Cout1 ─ tap ─ Cout2 ── rf_out ──> mixer switches
+                               │        │  │                  │
+                               RB       s  cas        [ lna_gainstep ]<── lg
                                │        Ls  │
  iref ─>[ lna_dac ]── top ─>[ lna_replica ]─┘
            ^ trim[4:0], en       │ vb   │ icopy
@@ -17,41 +17,50 @@ thetalin is a 2.44 GHz low-noise amplifier for a Bluetooth Low Energy receiver o
 
 ## Results
 
-Every figure below comes from `signoff run signoff/thetalin.toml`, the run that CI makes, with lna_core, lna_replica and lna_dac simulated from their extracted layouts (capacitance only) and the test multiplexer on its schematic with estimated wire loads. The specification asks for IIP3 on schematic transistors with estimated wire loads; these iip3 figures are on the extracted blocks instead. Small-signal rows take the worst of all 32 codes, and the iip3 rows are taken at the code that the production search wrote.
+Every figure below comes from `signoff run signoff/thetalin.toml`, the run that CI makes, with lna_core, lna_replica, lna_dac and lna_gainstep simulated from their extracted layouts (capacitance only) and the test multiplexer on its schematic with estimated wire loads. The specification asks for IIP3 on schematic transistors with estimated wire loads; these iip3 figures are on the extracted blocks instead. Small-signal rows take the worst of all 32 codes, and the iip3 rows are taken at the code that the production search wrote.
 
 | Figure | tt, 27 C | Worst over corners and temperatures | Limit | Bench |
 |---|---:|---:|---|---|
-| Gain, source EMF to rf_out, 2.44 GHz (dB) | 13.32 | 12.11 (ss, 85 C) | at least 10 | ac |
+| Gain, source EMF to rf_out, 2.44 GHz (dB) | 13.27 | 12.04 (ss, 85 C) | at least 10 | ac |
 | Noise figure (dB) | 2.99 | 4.02 (ss, 85 C) | at most 4.5 (3.0 stretch, met at tt) | ac |
-| S11, 2.40 to 2.48 GHz (dB) | -14.2 | -12.6 (ss, -20 C) | at most -7 | ac |
-| Stability, mu over 0.1 to 20 GHz | 1.036 | 1.030 (ss, 85 C) | at least 1 | stab |
-| Trimmed code | 16 | 21 (ss), 18 (ff) | 1 to 30 (project row) | iip3 |
-| IIP3 at the trimmed code (dBm) | 4.99 | 2.15 (ss) | at least -12, -10 at tt (-5 stretch) | iip3 |
-| IM3 slopes at the trimmed code, lower / upper sideband (dB/dB); the row takes the one farthest from 3 | 3.49 / 3.26 | 3.08 / 2.97 (ss), 2.54 / 2.60 (ff) | 2.5 to 3.5, both | iip3 |
-| Power at the trimmed code (mW) | 5.96 | | at most 12, at tt | iip3 |
-| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.33 | 0.33 (tt, -20 C) | at least -12 | iip3held |
-| Test-pin error, 20 times the copy against the core (%) | 0.59 | 2.08 (ss, 85 C) | at most 5 | testpin |
-| Test-pin error, sigma of 20 mismatch samples (%) | 3.49 | | reported | testpin |
+| S11, 2.40 to 2.48 GHz (dB) | -14.3 | -12.7 (ss, -20 C) | at most -7 | ac |
+| Stability, mu over 0.1 to 20 GHz | 1.035 | 1.030 (ss, 85 C) | at least 1 | stab |
+| Trimmed code | 16 | 20 (ss), 17 (ff) | 1 to 30 (project row) | iip3 |
+| IIP3 at the trimmed code (dBm) | 4.60 | 1.96 (ss) | at least -12, -10 at tt (-5 stretch) | iip3 |
+| IM3 slopes at the trimmed code, lower / upper sideband (dB/dB); the row takes the one farthest from 3 | 3.41 / 3.20 | 3.08 / 2.99 (ss), 2.51 / 2.59 (ff) | 2.5 to 3.5, both | iip3 |
+| Power at the trimmed code (mW) | 5.98 | | at most 12, at tt | iip3 |
+| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.17 | 0.16 (ff, -20 C) | at least -12 | iip3held |
+| Test-pin error, 20 times the copy against the core (%) | 0.60 | 2.09 (ss, 85 C) | at most 5 | testpin |
+| Test-pin error, sigma of 20 mismatch samples (%) | 2.39 | | reported | testpin |
 | Core current at code 0 (mA) | 2.01 | 1.93 to 2.12 | 1.8 to 2.2 (project row) | testpin |
 | Core current at code 31 (mA) | 3.97 | 3.83 to 4.15 | 3.6 to 4.4 (project row) | testpin |
-| Smallest step between codes, 20 mismatch samples (uA) | 57.9 | 55.8 (ss) | at least 1 (project row) | testpin |
-| Whole circuit, code 1 written over the serial port while asleep, gain 2 us after wake-up (dB) | 13.44 | 13.12 (ff) | at least 10 | chip |
-| Model IIP3 against the transistors, worst of codes 0, 15 and 31 (dB) | 1.33 | 1.44 (ss) | at most 1.5 | model |
-| Search on the model, IIP3 below the best of all 32 codes (dB) | 0 | 0.038 (ss) | at most 1 | trim |
+| Smallest step between codes, 20 mismatch samples (uA) | 57.8 | 55.6 (ss) | at least 1 (project row) | testpin |
+| Whole circuit, code 1 written over the serial port while asleep, gain 2 us after wake-up (dB) | 13.39 | 13.09 (ff) | at least 10 | chip |
+| Model IIP3 against the transistors, worst of codes 0, 15 and 31 (dB) | 1.31 | 1.43 (ss) | at most 1.5 | model |
+| Search on the model, IIP3 below the best of all 32 codes (dB) | 0 | 0.028 (ss) | at most 1 | trim |
 | Register after the stock flow: routing violations | 0 | | 0 | flow |
 | Register after the stock flow: worst setup / hold slack, slow and fast, 5% derate (ns) | 7.85 / 0.196 | | at least 0 | flow |
 | Register after the stock flow: its testbench on the routed netlist, failed or unknown outputs | 0 | | 0 (project row) | flow |
 | Register leakage, power report at ff, 100 C, 1.95 V (uA) | 0.481 | | at most 0.5 (project row) | flow |
-| Pin current with en low, vdd, iref, atest and en (uA) | 0.011 | 0.221 (ff, 85 C) | at most 0.5 (project row) | powerdown |
+| Pin current with en low, vdd, iref, atest and en (uA) | 0.011 | 0.239 (ff, 85 C) | at most 0.5 (project row) | powerdown |
 | top and vb with en low (mV) | 0.011 and 0.007 | 0.015 and 0.009 (ss) | at most 10 (project rows) | powerdown |
 | Wake-up, code 31, to 1% of core current (us) | 1.24 | 1.49 (ss, -20 C) | at most 2 (project row) | powerdown |
 | Wake-up, code 31, to the gain within 0.5 dB (us) | 1.0 | 1.2 (ss) | at most 2 (project row) | wakeup |
 | Core current 5 us after wake-up against before sleep, code 31 (%) | 0 | 0 | within 2 (project row) | powerdown |
 | Test-pin current asleep, te high and the copy selected (uA) | 0.015 | 0.020 (ff) | at most 0.5 (project row) | chip |
+| Gain with lg high, worst code (dB) | -1.35 | 0.36 (ss, 85 C) | at most 1.9 (project row) | ac |
+| Step between the modes, least to most over codes (dB) | 17.2 to 17.8 | 14.6 (ss, 85 C) to 20.2 (ff, -20 C) | reported | ac |
+| S11 with lg high (dB) | -13.9 | -12.8 (ff, -20 C) | at most -7 (project row) | ac |
+| Stability with lg high, mu | 1.189 | 1.139 (ss, 85 C) | at least 1 (project row) | stab |
+| Noise figure with lg high, worst code (dB) | 4.61 | 5.53 (tt, 85 C) | reported | ac |
+| Compression at -10 dBm against -40 dBm, lg high, worst code (dB) | -0.40 | -0.34 (ff) | at most 1 (project row) | onetone |
+| Peak at rf_out for -10 dBm, lg high, worst code (V) | 0.210 | 0.234 (ss) | at most 0.25 (project row) | onetone |
+| High gain lost against the design before the low-gain mode, worst code (dB) | 0.046 | 0.072 (ss, 85 C) | at most 0.5 (project row) | modecost |
+| lg toggled at code 16: gain within 0.5 dB of the new mode's (us) / core current moved (%) | 0.11 / -0.32 | | at most 1 / within 1, at tt (project rows) | modechange |
 
-The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 14 to 33 s on the transistors and 4.2 to 9.1 s on the model (model bench, one signoff sim of each corner, wall time with other runs beside it), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.85 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+5.19 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+5.24 dBm, also outside) and has its best valid code at 16 (+4.99 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner, with 1.44 dB at ss_cold, a margin under the simulation's own accuracy.
+The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 81 to 106 s on the transistors and 30 to 34 s on the model (model bench, signoff run, wall time with many other runs beside it), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.35 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+4.84 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+5.01 dBm, also outside) and has its best valid code at 16 (+4.59 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner, with 1.43 dB at ss_cold, a margin under the simulation's own accuracy.
 
-The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 16, +4.99 dBm, 10.1 dB above code 0 and 4.0 dB above code 31. Codes 12 to 15 lie nearer the peak, but one sideband's IM3 slope there is above 3.5. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (testpin bench, sigma of 20 mismatch samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.01 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 15.06 dB at tt (ac deck at code 16), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
+The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 16, +4.59 dBm, 9.6 dB above code 0 and 3.7 dB above code 31. Codes 12 to 15 lie nearer the peak, but one sideband's IM3 slope there is above 3.5. The written code's slopes sit 0.09 inside the range at tt (3.41) and 0.005 at ff_hot (2.505, iip3 bench), the latter a margin under the simulation's own accuracy. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (testpin bench, sigma of 20 mismatch samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.01 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 15.00 dB at tt (ac bench at code 16), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
 
 ## Blocks
 
@@ -60,15 +69,16 @@ The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_s
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | M1, nfet_01v8_lvt 400/0.15 um in 100 fingers, under a native nfet_03v3_nvt cascode of 20 devices of 80/0.65 um | 85.2 by 54.6 um |
 | `lna_replica` | `spice/lna_replica.spice`, `layout/lna_replica.tcl` | M1r and M2r at a twentieth of the core in fingers, the test copy M1c and M2c, and 25 ohm source resistors, as one common-centroid group, with pull-downs on top and vb for power-down | 38.9 by 25.1 um |
 | `lna_dac` | `spice/lna_dac.spice`, typed out by `spice/lna_dac.py`; `layout/lna_dac.tcl` | 20 uA reference behind an enable switch, 1:5 mirror, PMOS diode of 33 units, base of 31 units and gate-switched bits of 1 to 16 units, the PMOS units in a common-centroid array with a ring of dummies, and the power-down pulls with their inverter | 147.8 by 232.7 um |
+| `lna_gainstep` | `spice/lna_gainstep.spice`, `layout/lna_gainstep.tcl` | Low-gain shunt, nfet_01v8 34/0.15 um in 8 fingers from the tap of Cout to vss, its gate behind 14.7 kohm, a divider that holds the tap near 0.5 V with lg low, and a driver from lg, whose first stage is a NOR with sleep | 20.1 by 10.1 um |
 | `lna_testmux` | `spice/lna_testmux.spice` | Two transmission gates, vb through 14.9 kohm of res_high_po | no |
-| `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (6.8 nH), Ls (0.75 nH) and Ld (5.6 nH) | no |
-| `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout, RB (9.5 kohm), the 10 pF cascode gate bypass and the replica gate bypass (kit devices) | no |
+| `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (6.8 nH), Ls (0.75 nH) and Ld (5.4 nH) | no |
+| `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout as two 2.5 pF halves around the shunt's tap, RB (9.5 kohm), the 10 pF cascode gate bypass and the replica gate bypass (kit devices) | no |
 | `thetalin_serial` | `rtl/thetalin_serial.sv`, `flow/` | Three-wire register, 8-bit frame, taken through the stock OpenROAD flow on sky130hd (21 flops, 60 by 60 um) with cell and clock-tree settings for low leakage | by the flow |
 | core model | `model/volterra_fet.va`, `thetalin/core_model.py` | One device's drain current as its expansion in vgs, vds and vbs about the bias point, with its capacitances and drain noise; M1 and the cascode are one instance each | no |
 
-The drawn blocks are Magic scripts built from the kit's device generators (`make layout` writes their GDS into build/layout). Each has a configuration of its own in `signoff/` (`lna_core.toml`, `lna_replica.toml`, `lna_dac.toml`) with DRC, LVS and one row on the block alone, and `signoff/thetalin.toml` simulates their extracted netlists. The test multiplexer keeps its estimated wire loads in `spice/wires/`. The wiring between the drawn blocks, the inductors and the pads is not drawn and is in no netlist.
+The drawn blocks are Magic scripts built from the kit's device generators (`make layout` writes their GDS into build/layout). Each has a configuration of its own in `signoff/` (`lna_core.toml`, `lna_replica.toml`, `lna_dac.toml`, `lna_gainstep.toml`) with DRC, LVS and one row on the block alone, and `signoff/thetalin.toml` simulates their extracted netlists. The test multiplexer keeps its estimated wire loads in `spice/wires/`. The wiring between the drawn blocks, the inductors and the pads is not drawn and is in no netlist.
 
-For the transient runs the Python benches (iip3, iip3held, chip and wakeup) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches.
+For the transient runs the Python benches (iip3, iip3held, chip, wakeup, onetone, modechange and modecost) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches.
 
 ## Ports
 
@@ -82,6 +92,7 @@ For the transient runs the Python benches (iip3, iip3held, chip and wakeup) simp
 | rst_n | in | Asynchronous reset, active low |
 | te | in | Test enable, gates the multiplexer |
 | en | in | Amplifier enable, low for power-down; the register keeps its contents |
+| lg | in | Low gain, high for the low-gain mode (shunt on the tap of Cout) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Serial register
@@ -99,6 +110,10 @@ ven is te and sel 1, ien is te and sel 2. The tester writes sel 0 and releases i
 ## Power-down
 
 With en low the DAC opens the path from iref with an nfet in series with its reference diode, holds its NMOS mirror's gates at vss and pulls its PMOS gates to vdd, and the replica pulls top and vb to vss, so the core's cascode gate is at 0 V. The register stays powered and keeps its contents, so the part wakes at the code it holds. The powerdown deck (`benches/powerdown.sp`) feeds iref from a pfet mirror that rises to its compliance (`benches/soc_reference.spice`), takes the pin currents from a transient after 10 us asleep and reads the wake-up of the core current at code 31, where the DAC's PMOS gate node is largest. The wakeup deck (`benches/wakeup.sp`) reads the gain of a -40 dBm tone every 100 ns after en rises. The chip bench powers up with en low and writes its frame with te high and the copy current selected while asleep. The register's leakage comes from the flow bench, which reads OpenSTA's power report of the routed register at the kit's fast, hot Liberty corner and runs the register's testbench on the routed netlist, because the flow maps the flops with an enable onto scan flops to save leakage.
+
+## Low-gain mode
+
+With lg high an nfet shunt of 34/0.15 um (`lna_gainstep`) ties the tap between the two 2.5 pF halves of Cout to vss, so a -10 dBm wanted signal stays under 0.25 V peak at the mixer input. M1's bias and the input network do not change, so the trimmed code holds. With lg low a divider from the driver holds the tap near 0.5 V, above the shunt's gate by more than the high-gain swing, because with the tap at 0 V the off shunt conducted on that swing and pulled the held IM3 slope at 85 C under 2.5. Ld went from 5.6 to 5.4 nH to give back the gain that the shunt's off capacitance took. The ac and stab decks run every code in both modes, the onetone deck (`benches/onetone.sp`) reads the compression and the peak at rf_out for a -10 dBm tone, the modechange deck (`benches/modechange.sp`) toggles lg at tt, and the modecost deck (`benches/modecost.sp`) sets the high gain beside that of the design before the mode (`spice/candidates/gainstep_none`). The comparison with current steering in the cascode is in `doc/maps/gainstep_candidates.rst`, and `doc/notes/gain-step.rst` tells how the shunt came to its form.
 
 ## Production trim
 
@@ -129,10 +144,11 @@ Longer records are make targets outside CI, and their reports are committed in `
 make map-design_extracted   # IIP3 against core current, reference current scaled, drawn blocks extracted
 make maps                   # the same for the design and each candidate in spice/candidates, schematic
 make code-sweep             # two-tone IIP3 at all 32 codes, tt
+make mode-candidates        # the low-gain arrangements side by side at tt, with their current maps
 make datasheet              # curves at tt and the model's 32-code sweep, then the datasheet plots
 make flow-bench             # the register through the stock OpenROAD flow, as the flow bench runs it
 ```
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet, with the plots of `doc/plots/datasheet_plots.py`. `doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/crossings.rst` gives the one-off runs at the corners where the specification's ranges cross (configuration `crossings/thetalin_crossings.toml`, outside CI). `doc/maps/` holds the current maps and the code sweep. `doc/notes/` holds a short note for each design failure met, with its cause and fix, and `doc/images/` the pictures of the drawn blocks (`doc/plots/layout_png.py`).
+`doc/datasheet.rst` is the datasheet, with the plots of `doc/plots/datasheet_plots.py`. `doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/crossings.rst` gives the one-off runs at the corners where the specification's ranges cross (configuration `crossings/thetalin_crossings.toml`, outside CI). `doc/maps/` holds the current maps, the code sweep and the comparison of the low-gain arrangements. `doc/notes/` holds a short note for each design failure met, with its cause and fix, and `doc/images/` the pictures of the drawn blocks (`doc/plots/layout_png.py`).
