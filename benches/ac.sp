@@ -33,8 +33,22 @@ set step_max = -1e9
 set low_s11 = -1e9
 set low_nf = -1e9
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = $k
-  reset
+  * the register levels are altered in place, since a reset re-reads the whole netlist for every code
+  if $k = 0
+    op
+    let supply = v(vdd)
+    set supply_value = "$&supply"
+  end
+  let level0 = $supply_value*(floor($k/1)-2*floor($k/2))
+  let level1 = $supply_value*(floor($k/2)-2*floor($k/4))
+  let level2 = $supply_value*(floor($k/4)-2*floor($k/8))
+  let level3 = $supply_value*(floor($k/8)-2*floor($k/16))
+  let level4 = $supply_value*(floor($k/16)-2*floor($k/32))
+  alter vt0 dc = $&level0
+  alter vt1 dc = $&level1
+  alter vt2 dc = $&level2
+  alter vt3 dc = $&level3
+  alter vt4 dc = $&level4
   op
   let icore = i(l.xdut.xld.l1)
   set icore_value = "$&icore"
@@ -97,6 +111,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   if $nf_value > $low_nf
     set low_nf = $nf_value
   end
+  alter rlgh = 1e12
+  alter rlgl = 1
   destroy all
 end
 

@@ -282,9 +282,9 @@ so the shunt drains the tap's 0.5 V over tens of ns and rf_out dips to
      - 0.234
      - 0.204
    * - High gain lost against the design before the mode, worst code and temperature (dB)
-     - 0.048
-     - 0.071
-     - 0.030
+     - 0.049
+     - 0.072
+     - 0.031
 
 The limits are 1.9 dB for the low gain, -7 dB for S11, 1 for mu, 1 dB for
 the compression, 0.25 V for the peak and 0.5 dB for the high gain lost. The

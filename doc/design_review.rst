@@ -219,7 +219,7 @@ netlists.
        the high gain by 1.6 dB, left 2.58 dB in low gain at code 16 and lost
        the sharp IIP3 peak, so the design has the nfet shunt, 34/0.15 um, on
        the tap of Cout, with Ld at 5.4 nH for its off capacitance.
-     - high_gain_cost row at every corner and temperature, worst 0.071 dB
+     - high_gain_cost row at every corner and temperature, worst 0.072 dB
        (ss_cold, 85 C) against the design before the mode (modecost
        bench). Code sweep and current map redone (`make code-sweep`,
        `make map-design_extracted`): best valid code 16 at +4.60 dBm, one
