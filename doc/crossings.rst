@@ -127,7 +127,9 @@ benches.
      - 0.030
      - at most 0.5
 
-Every block keeps working at the crossings and every row holds. The fast,
+Every block keeps working at the crossings and every row holds. The
+noise-figure stretch row is specified at tt alone, and the crossing runs
+print it as missed (3.48 and 3.81 dB against 3.0). The fast,
 hot, low-supply crossing is where the production search has the least room.
 On the design with Ls of 0.8 nH its IM3 at -35 dBm stayed within 0.5 dB from
 code 18 to 25 with slopes of 1.7 to 2.4, and the search first spent its ten
