@@ -12,18 +12,26 @@ Vfree_supply free_vdd 0 {vdd}
 Xfree free lg sleep free_vdd 0 lna_gainstep
 
 * Copy of the tap divider and the two series pmos that feed it, held at the
-* same 0.74 V as the block's tap. Its current is taken off the block's, so
+* same 0.75 V as the block's tap. Its current is taken off the block's, so
 * that leak_na counts the switch alone. Keep the sizes in step with the
 * schematic.
 Xdivider_sleep divider_stack sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 Xdivider_pmos divider_lgb lg divider_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-Xdivider_top divider_lgb divider_tap 0 sky130_fd_pr__res_xhigh_po w=0.35 l=14
-Xdivider_bottom divider_tap 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=5.5
-Vdivider divider_tap 0 0.74
+Xdivider_top1 divider_lgb divider_bias1 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xdivider_top2 divider_bias1 divider_bias2 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xdivider_top3 divider_bias2 divider_bias3 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xdivider_top4 divider_bias3 divider_bias4 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xdivider_top5 divider_bias4 divider_bias5 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xdivider_top6 divider_bias5 divider_bias6 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xdivider_top7 divider_bias6 divider_tap 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xdivider_bottom1 divider_tap divider_pull1 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xdivider_bottom2 divider_pull1 divider_pull2 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xdivider_bottom3 divider_pull2 0 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Vdivider divider_tap 0 0.75
 
 .control
 * On, lg high
-* The divider's 103 kohm (to lgb, at 0 V here) and 40 kohm (to vss) sit
+* The divider's 95 kohm (to lgb, at 0 V here) and 41 kohm (to vss) sit
 * across the switch and move ron by under 0.1%, so we leave them in.
 op
 let ron = v(tap) / -i(vtap)
@@ -31,7 +39,7 @@ echo "ron_ohm = $&ron"
 
 * Off, lg low, tap forced to its bias plus the 0.24 V high-gain swing
 alter vlg dc = 0
-alter vtap dc = 0.74
+alter vtap dc = 0.75
 op
 let bias = v(free) * 1e3
 echo "tap_mv = $&bias"

@@ -10,8 +10,11 @@ set driver_sizes {
     second {n {w 1.0 l 0.15} p {w 0.42 l 4}}
 }
 set resistor_sizes {w 0.35 l 14}
-set bias_sizes {w 0.35 l 14}
-set pulldown_sizes {w 0.35 l 5.5}
+# Tap divider, 7:3 of one res_high_po bar, stacked above the collector
+set bar_sizes {w 0.35 l 14}
+set pulldown_bars 3
+set bias_bars 7
+set bar_pitch 0.85
 
 # tap wiring, in um. Drain m1 stops short of the bottom end of the
 # fingers and source m1 short of the top end, so the two run side by side
@@ -25,7 +28,7 @@ set collector_gap 0.4
 set collector_height 0.5
 set collector_width 3.6
 
-# Bias resistor body this far above the collector
+# Lowest divider bar this far above the collector
 set bias_gap 0.4
 
 source [file join [file dirname [file normalize [info script]]] common draw.tcl]
@@ -92,16 +95,11 @@ sky130::sky130_fd_pr__res_high_po_0p35_draw \
 set resistor_half [lindex [extent xpc] 3]
 set head_length [expr {$resistor_half - [lindex [extent ppres] 3]}]
 
-# Tap bias resistor, the same length and heads. Its heads stop at li,
+# Divider bar, the gate resistor's length and heads. Its heads stop at li,
 # because the generator's m1 over the 2 um tap head added 0.13 fF to the tap.
-load lna_gainstep_bias -silent
-sky130::sky130_fd_pr__res_xhigh_po_0p35_draw \
-    [dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] $bias_sizes {guard 0 vias 0}]
-
-# Tap pull-down resistor, li heads as above, drawn along y and placed upright
-load lna_gainstep_pulldown -silent
-sky130::sky130_fd_pr__res_xhigh_po_0p35_draw \
-    [dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] $pulldown_sizes {guard 0 vias 0}]
+load lna_gainstep_bar -silent
+sky130::sky130_fd_pr__res_high_po_0p35_draw \
+    [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] $bar_sizes {guard 0 vias 0}]
 
 load lna_gainstep -silent
 
@@ -226,7 +224,7 @@ for {set strip 1} {$strip < $switch_fingers} {incr strip 2} {
 set collector_left [expr {($strip_left + $strip_right - $collector_width) / 2}]
 set collector_right [expr {$collector_left + $collector_width}]
 rect m1 $collector_left $collector_bottom $collector_right $collector_top
-set bias_y [expr {$collector_top + $bias_gap + [dict get $bias_sizes w] / 2}]
+set bias_y [expr {$collector_top + $bias_gap + [dict get $bar_sizes w] / 2}]
 
 # Sources down on m1 to a plate over the gate bar, which joins the rail
 for {set strip 0} {$strip <= $switch_fingers} {incr strip 2} {
@@ -248,23 +246,41 @@ band [expr {$ring_right - $tap_band}] $rail_bottom $ring_right $diffusion_top ps
 area [expr {($resistor_left + $resistor_right) / 2}] $resistor_y [expr {($resistor_left + $resistor_right) / 2}] $resistor_y
 getcell lna_gainstep_resistor 90 child 0 0
 
-# Tap bias resistor above the collector, lgb end on the left, and a thin
-# stub up from the collector's right end to the tap head
-area [expr {($resistor_left + $resistor_right) / 2}] $bias_y [expr {($resistor_left + $resistor_right) / 2}] $bias_y
-getcell lna_gainstep_bias 90 child 0 0
+# Divider bars above the collector, joined end to end on li. From the
+# bottom, the three pull-down bars run from vss at the left head of the
+# first, so the tap is the third bar's right end, where a thin stub comes
+# up from the collector's right end. The seven bias bars then end at lgb on
+# the top bar's left head.
+set bar_count [expr {$pulldown_bars + $bias_bars}]
+set bar_x [expr {($resistor_left + $resistor_right) / 2}]
+set bar_y {}
+for {set bar 0} {$bar < $bar_count} {incr bar} {
+    set y [expr {$bias_y + $bar * $bar_pitch}]
+    lappend bar_y $y
+    area $bar_x $y $bar_x $y
+    getcell lna_gainstep_bar 90 child 0 0
+}
+set joint_half 0.2
+set left_joint [expr {$resistor_left + 0.2 + $joint_half}]
+set right_joint [expr {$resistor_right - 0.2 - $joint_half}]
+for {set bar 0} {$bar < $bar_count - 1} {incr bar} {
+    set x [expr {$bar % 2 == 0 ? $right_joint : $left_joint}]
+    rect li [expr {$x - $joint_half}] [expr {[lindex $bar_y $bar] - 0.17}] \
+        [expr {$x + $joint_half}] [expr {[lindex $bar_y [expr {$bar + 1}]] + 0.17}]
+}
+set tap_y [lindex $bar_y [expr {$pulldown_bars - 1}]]
+set top_y [lindex $bar_y end]
 set stub_x [expr {$collector_right - 0.115}]
-rect m1 [expr {$stub_x - 0.115}] $collector_top $collector_right [expr {$bias_y + 0.145}]
-square viali $stub_x $bias_y 0.17
+rect m1 [expr {$stub_x - 0.115}] $collector_top $collector_right [expr {$tap_y + 0.145}]
+square viali $stub_x $tap_y 0.17
 
-# Tap pull-down resistor upright right of the switch ring, its implant
-# abutting the other two resistors' so that no gap under 0.84 um opens up.
-# The tap head meets the bias resistor's tap head on li, and the vss head
-# takes the rail's li strap.
-set pulldown_x [expr {$resistor_right + 0.2 + 0.635}]
-set pulldown_bottom [expr {$rail_top - 0.085}]
-place lna_gainstep_pulldown $pulldown_x [expr {$pulldown_bottom + [dict get $pulldown_sizes l] / 2}]
-rect li [expr {$resistor_right - 0.2}] [expr {$bias_y - 0.17}] $pulldown_x [expr {$bias_y + 0.17}]
-rect li [expr {$ring_right - 0.2}] [expr {$pulldown_bottom - 0.33}] $pulldown_x $pulldown_bottom
+# vss from the first bar's left head down on m2 to the rail, left of the
+# sleep column's m2
+set vss_x [expr {$resistor_left + 0.2}]
+rect m2 [expr {$vss_x - 0.16}] [expr {($rail_bottom + $rail_top) / 2}] [expr {$vss_x + 0.16}] $bias_y
+via1 $vss_x $bias_y
+square viali $vss_x $bias_y 0.17
+via1 $vss_x [expr {($rail_bottom + $rail_top) / 2}]
 
 # Driver, nmos under pmos in three columns, drains right of each gate. The
 # lg column's pmos takes its source from the sleep column's drain.
@@ -313,15 +329,15 @@ rect nwell 0 [expr {$pmos_bottom - 0.5}] $well_right [expr {$vdd_top + 0.2}]
 band 0.25 $vdd_bottom [expr {$well_right - 0.25}] $vdd_top nsd nsc
 
 # sleep in on m1 to its nmos gate contact, lg in on m1 over the sleep gate
-# poly to the first gate, lgb on m2 over to the second and up to the bias
-# resistor
+# poly to the first gate, lgb on m2 over to the second and up to the top
+# divider bar
 set sleep_pad [dict get $pads sleep]
 rect m1 0 [expr {$sleep_pad - 0.115}] $sleep_x [expr {$sleep_pad + 0.115}]
 rect m1 0 [expr {$route_y - 0.115}] $first_x [expr {$route_y + 0.115}]
 
-rect m2 [expr {$lgb_x - 0.16}] [dict get $nmos_y first] [expr {$lgb_x + 0.16}] $bias_y
-via1 $lgb_x $bias_y
-square viali $lgb_x $bias_y 0.17
+rect m2 [expr {$lgb_x - 0.16}] [dict get $nmos_y first] [expr {$lgb_x + 0.16}] $top_y
+via1 $lgb_x $top_y
+square viali $lgb_x $top_y 0.17
 rect m2 $lgb_x [expr {$route_y - 0.15}] $jumper_x [expr {$route_y + 0.15}]
 via1 $jumper_x $route_y
 rect m1 $jumper_x [expr {$route_y - 0.115}] $second_x [expr {$route_y + 0.115}]

@@ -12,12 +12,23 @@ XRG gate gsw vss sky130_fd_pr__res_high_po w=0.35 l=14 $ lets the off gate float
 * the high-gain swing. Held at 0 V like rf_out, the shunt conducted on that
 * swing and pulled the IM3 slope at 85 C under 2.5. A lift to vdd held it off
 * too, but took rf_out to -0.69 V when lg rose.
-XRT lgb tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XRD tap vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.5
+* The divider is 7:3 of equal res_high_po segments, about 95 k over 41 k at tt.
+* res_xhigh_po made no noise in .noise here and cost about 1.7 s of CPU in
+* every two-tone run, for its voltage-dependent body.
+XRT1 lgb bias1 vss sky130_fd_pr__res_high_po w=0.35 l=14
+XRT2 bias1 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=14
+XRT3 bias2 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=14
+XRT4 bias3 bias4 vss sky130_fd_pr__res_high_po w=0.35 l=14
+XRT5 bias4 bias5 vss sky130_fd_pr__res_high_po w=0.35 l=14
+XRT6 bias5 bias6 vss sky130_fd_pr__res_high_po w=0.35 l=14
+XRT7 bias6 tap vss sky130_fd_pr__res_high_po w=0.35 l=14
+XRD1 tap pull1 vss sky130_fd_pr__res_high_po w=0.35 l=14
+XRD2 pull1 pull2 vss sky130_fd_pr__res_high_po w=0.35 l=14
+XRD3 pull2 vss vss sky130_fd_pr__res_high_po w=0.35 l=14
 
 * driver
 * The first stage is a NOR with sleep, so that the divider draws none of its
-* 12 uA (tt) while en is low.
+* 11 uA (tt) while en is low.
 XI1N lgb lg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XI1S lgb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XI1P lgb lg stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -113,7 +113,7 @@ def signoff_setup():
 
 def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=frame.SEL_OFF,
                   includes=None, load_includes=None, load_lines=None, output=OUTPUT_NAME,
-                  temperature=None, iref_a=IREF_A, cell_files=None, probes=()):
+                  temperature=None, iref_a=IREF_A, cell_files=None, probes=(), klu=False):
     includes = INCLUDES if includes is None else includes
     cell_files = CELL_FILES if cell_files is None else cell_files
     load_includes = LOAD_INCLUDES if load_includes is None else load_includes
@@ -163,7 +163,10 @@ def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=frame.SEL_O
 
     # IM3 sits 60 to 80 dB under the tones, and the default reltol moves it
     # by a quarter of a decibel.
-    lines.append(f".option num_threads=1 reltol={RELTOL:g}")
+    # KLU gave the transistor run the same tones and IM3 within 1e-8 dB in 12%
+    # less CPU (code 16, tt, extracted). Model runs keep the default solver,
+    # because KLU with the OSDI core put their fundamental 15 dB low.
+    lines.append(f".option num_threads=1 reltol={RELTOL:g}{' klu' if klu else ''}")
     lines.append(f".tran {MAX_STEP_S:g} {STOP_S:g} 0 {MAX_STEP_S:g}")
     lines.append("")
     lines.append(".control")
@@ -227,7 +230,8 @@ def run_two_tone(code, pin_dbm, folder=None, sel=frame.SEL_OFF, ngspice="ngspice
         netlist = collapsed_netlist(netlist, folder.parent)
     # A plain run takes the drawn blocks from their extracted netlists.
     cells = extracted_cells(CELL_FILES) if netlist is None else None
-    deck = two_tone_deck(code, pin_dbm, vdd, header, netlist, sel, temperature=temperature, cell_files=cells)
+    deck = two_tone_deck(code, pin_dbm, vdd, header, netlist, sel, temperature=temperature, cell_files=cells,
+                         klu=True)
     return execute(folder, deck, ngspice=ngspice)
 
 

@@ -20,76 +20,76 @@ Written by `python3 -m thetalin.current_map design --extracted` (make map-design
      - yes
    * - 0.4
      - 1.72
-     - -8.20
-     - -8.35
+     - -8.21
+     - -8.36
      - 2.89 / 2.90
      - yes
    * - 0.5
      - 2.11
-     - -4.85
-     - -4.93
+     - -4.86
+     - -4.95
      - 2.94 / 2.95
      - yes
    * - 0.6
      - 2.50
-     - -0.95
-     - -0.95
+     - -0.99
+     - -0.99
      - 3.00 / 3.05
      - yes
    * - 0.7
      - 2.88
-     - +3.62
-     - +4.25
-     - 3.51 / 3.71
+     - +3.53
+     - +4.14
+     - 3.49 / 3.68
      - no
    * - 0.8
      - 3.27
-     - +3.18
-     - +3.19
-     - 3.15 / 3.01
+     - +3.20
+     - +3.22
+     - 3.16 / 3.01
      - yes
    * - 0.9
      - 3.65
-     - +1.61
-     - +1.53
-     - 2.99 / 2.93
+     - +1.64
+     - +1.56
+     - 3.00 / 2.94
      - yes
    * - 1
      - 4.03
-     - +0.97
-     - +0.88
-     - 2.95 / 2.92
+     - +1.00
+     - +0.91
+     - 2.96 / 2.92
      - yes
    * - 1.1
      - 4.41
-     - +0.72
-     - +0.61
+     - +0.75
+     - +0.64
      - 2.93 / 2.91
      - yes
    * - 1.25
      - 4.98
-     - +0.58
-     - +0.44
+     - +0.61
+     - +0.47
      - 2.89 / 2.89
      - yes
    * - 1.5
      - 5.93
-     - +0.41
-     - +0.22
+     - +0.45
+     - +0.26
      - 2.83 / 2.85
      - yes
    * - 2
      - 7.81
-     - -0.08
-     - -0.30
-     - 2.81 / 2.83
+     - -0.04
+     - -0.27
+     - 2.81 / 2.82
      - yes
    * - 2.5
      - 9.67
-     - -0.39
-     - -0.59
+     - -0.35
+     - -0.55
      - 2.83 / 2.84
      - yes
 
-Highest point: +3.62 dBm at 2.88 mA. Interior maxima: 1.
-Highest point with both IM3 slopes within 2.5 to 3.5: +3.19 dBm at 3.27 mA.
+Highest point: +3.53 dBm at 2.88 mA. Interior maxima: 1.
+Highest point with both IM3 slopes within 2.5 to 3.5: +3.22 dBm at 3.27 mA.

@@ -218,3 +218,27 @@ def test_decks_connect_every_port_of_the_top_level(tmp_path):
         assert len(nodes) == len(ports)
         assert nodes[ports.index("en")] == nodes[ports.index("vdd")]
         assert nodes[ports.index("lg")] == "0"
+
+
+def solver_of(deck):
+    (line,) = [line for line in deck.splitlines() if line.startswith(".option")]
+    return "klu" if "klu" in line.split() else "sparse"
+
+
+def test_model_runs_keep_the_default_solver(tmp_path, monkeypatch):
+    # KLU put the model run's fundamental 15 dB low, while the transistor
+    # runs gave the same levels with it
+    decks = {}
+    monkeypatch.setattr(core_model, "model_top", lambda fit: "* model top\n")
+    monkeypatch.setattr(twotone, "execute", lambda folder, deck, **options: decks.setdefault("model", deck))
+    setup = core_model.Setup("h.spice", "* header", [], 1.8, tmp_path)
+    fit = type("Fit", (), {"code": 15})()
+    core_model.model_two_tone(setup, fit, -30.0, tmp_path / "model")
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "model" / "model_top.spice"))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(twotone, "execute", lambda folder, deck, **options: decks.setdefault("transistors", deck))
+    twotone.run_two_tone(15, -30.0, folder=tmp_path / "transistors")
+
+    assert solver_of(decks["model"]) == "sparse"
+    assert solver_of(decks["transistors"]) == "klu"
