@@ -14,7 +14,8 @@ The slow, cold and low-supply crossing (ss, -20 C, 1.62 V) is the signoff
 ss_cold corner itself, so its figures come from the same benches.
 
 All runs below are on the design with Ls of 0.75 nH, Lg of 6.8 nH, Ld of
-5.4 nH, the power-down devices and the low-gain shunt on the tap of Cout,
+5.4 nH, the power-down devices and the low-gain shunt on the tap of Cout
+with its res_high_po tap divider,
 with lna_core, lna_replica, lna_dac and lna_gainstep simulated from their
 extracted layouts and lg low except in the low-gain rows. The small-signal,
 test-pin, power-down and mode-cost figures are the worst of -20, 27 and
@@ -32,9 +33,9 @@ benches.
      - ff, 85 C, 1.98 V, high RC
      - Limit
    * - Gain, worst code (dB)
-     - 12.04
      - 12.01
-     - 14.34
+     - 11.99
+     - 14.31
      - at least 10
    * - Noise figure, worst code (dB)
      - 4.02
@@ -42,13 +43,13 @@ benches.
      - 3.48
      - at most 4.5
    * - S11 (dB)
-     - -12.7
+     - -12.6
      - -13.9
      - -14.1
      - at most -7
    * - Stability, mu
      - 1.030
-     - 1.041
+     - 1.042
      - 1.028
      - at least 1
    * - Test-pin error (%)
@@ -72,14 +73,14 @@ benches.
      - 7
      - 1 to 30
    * - IIP3 at the trimmed code (dBm)
-     - 1.96
      - 1.93
-     - 5.42
+     - 1.91
+     - 5.24
      - at least -12
    * - IM3 slopes, lower / upper sideband (dB/dB)
-     - 3.08 / 2.99
-     - 2.59 / 2.54
-     - 2.65 / 2.84
+     - 3.09 / 2.99
+     - 2.60 / 2.55
+     - 2.68 / 2.86
      - 2.5 to 3.5
    * - Pin current with en low (uA)
      - 0.014
@@ -87,7 +88,7 @@ benches.
      - 0.239
      - at most 0.5
    * - Wake-up to 1% of core current, code 31 (us)
-     - 1.48
+     - 1.49
      - 1.10
      - 1.40
      - at most 2
@@ -97,9 +98,9 @@ benches.
      - 1.1
      - at most 2
    * - Gain with lg high, worst code (dB)
-     - 0.36
+     - 0.35
      - -0.83
-     - -0.96
+     - -0.97
      - at most 1.9
    * - S11 with lg high (dB)
      - -13.0
@@ -122,9 +123,9 @@ benches.
      - 0.217
      - at most 0.25
    * - High gain lost against the design before the mode (dB)
-     - 0.072
-     - 0.037
-     - 0.030
+     - 0.104
+     - 0.054
+     - 0.058
      - at most 0.5
 
 Every block keeps working at the crossings and every row holds. The
@@ -148,13 +149,14 @@ measured (iip3 bench, and a run of the code sweep on codes 13 to 19 at the
 same corner). A pytest case with such a plateau keeps this in the test
 suite. With the low-gain shunt in place it measured 12, 20, 25, 17, 22, 23,
 21, 13, 14 and 15 and wrote code 15 at 1.93 dBm, slopes 2.59 / 2.54 (iip3
-bench).
+bench). With the divider in res_high_po it measured the same codes and
+wrote code 15 at 1.91 dBm, slopes 2.60 / 2.55 (iip3 bench).
 
 The fast, hot, high-resistance case is where the off mixer switch and the
 off low-gain shunt come closest to threshold. There the search wrote code
-7, where two -30 dBm tones give -8.59 dBm per tone at rf_out, about 0.23 V
-peak for the pair. With lg low the IM3 slopes stay at 2.65 and 2.84 and
-the IIP3 at 5.42 dBm (iip3 bench). The shunt's gate sits about 0.5 V below
+7, where two -30 dBm tones give -8.62 dBm per tone at rf_out, about 0.23 V
+peak for the pair. With lg low the IM3 slopes stay at 2.68 and 2.86 and
+the IIP3 at 5.24 dBm (iip3 bench). The shunt's gate sits about 0.5 V below
 its tap there, which is what keeps it off: with the tap at 0 V, like
 rf_out, the held IM3 slope at 85 C fell to 2.40 at ff_hot (see the note on
 the low-gain mode).
@@ -172,19 +174,19 @@ shows how far the trimmed code stands above both ends of the range.
      - Code 31 (dBm)
      - Run
    * - tt
-     - 16, 4.60
-     - -5.04
-     - +0.88
+     - 16, 4.61
+     - -5.06
+     - +0.91
      - code sweep (`make code-sweep`)
    * - ss_cold
-     - 20, 1.96
-     - -6.27
-     - +1.06
+     - 20, 1.93
+     - -6.29
+     - +1.08
      - ends bench
    * - ff_hot
-     - 17, 3.29
-     - -4.28
-     - +0.19
+     - 17, 3.35
+     - -4.29
+     - +0.22
      - ends bench
 
 The ss, 1.62 V column comes from `signoff sim signoff/thetalin.toml` on the

@@ -16,7 +16,7 @@ through RB (9.5 kohm). The core therefore runs at about 20 times the replica
 current, from 2.01 mA at code 0 to 3.97 mA at code 31 at tt (testpin bench,
 tt, extracted). The two-tone IIP3 of the core has one maximum over bias
 current (`make map-design_extracted`, tt, extracted). At tt the code sweep
-puts the best valid code at 16 with +4.59 dBm, 9.6 dB above code 0 and
+puts the best valid code at 16 with +4.61 dBm, 9.7 dB above code 0 and
 3.7 dB above code 31 (`make code-sweep`, tt, extracted). The maximum moves
 with process, and the production search writes code 16 at tt, 20 at
 ss_cold and 17 at ff_hot (iip3 bench, extracted). Each part is therefore
@@ -232,11 +232,11 @@ do not change, so S11 holds and the part keeps its trimmed code. Drive lg
 from the SoC's gain control, and never leave it open.
 
 With lg low the shunt is off. Its gate sits at vss behind 14.7 kohm, and a
-divider of 103 and 40 kohm from the driver holds the tap near 0.5 V, above
+divider of about 95 and 41 kohm from the driver holds the tap near 0.5 V, above
 the gate by more than the high-gain swing, so the shunt does not conduct
 on it. The shunt's off capacitance detunes the drain tank, and Ld of
 5.4 nH (5.6 nH before the mode) gives that gain back. The driver's first
-stage is a NOR with the DAC's sleep signal, so the divider's 12 uA stops
+stage is a NOR with the DAC's sleep signal, so the divider's 11 uA stops
 while en is low. The second stage pulls the gate up through a weak pfet,
 so the shunt drains the tap's 0.5 V over tens of ns and rf_out dips to
 -0.09 V when lg rises (modechange bench, tt, extracted).
@@ -251,27 +251,27 @@ so the shunt drains the tap's 0.5 V over tens of ns and rf_out dips to
      - ff_hot
    * - Low gain at the trimmed code, -20 / 27 / 85 C (dB)
      - -2.89 / -2.45 / -2.12 (code 16)
-     - -1.29 / -0.87 / -0.50 (code 20)
-     - -4.36 / -3.18 / -2.46 (code 17)
+     - -1.29 / -0.87 / -0.51 (code 20)
+     - -4.36 / -3.19 / -2.46 (code 17)
    * - Low gain, worst code and temperature (dB)
      - -0.92
-     - 0.36
+     - 0.35
      - -1.42
    * - Step between the modes, least to most over codes and temperatures (dB)
      - 16.2 to 18.7
      - 14.6 to 17.2
-     - 17.1 to 20.2
+     - 17.0 to 20.2
    * - S11 with lg high, worst code, temperature and frequency (dB)
      - -12.9
      - -13.0
      - -12.8
    * - mu with lg high, worst code and temperature
-     - 1.174
+     - 1.173
      - 1.139
      - 1.204
    * - Noise figure with lg high, worst code and temperature (dB)
      - 5.53
-     - 5.51
+     - 5.52
      - 5.46
    * - Compression at -10 dBm against -40 dBm, worst code (dB)
      - -0.40
@@ -282,9 +282,9 @@ so the shunt drains the tap's 0.5 V over tens of ns and rf_out dips to
      - 0.234
      - 0.204
    * - High gain lost against the design before the mode, worst code and temperature (dB)
+     - 0.073
+     - 0.104
      - 0.049
-     - 0.072
-     - 0.031
 
 The limits are 1.9 dB for the low gain, -7 dB for S11, 1 for mu, 1 dB for
 the compression, 0.25 V for the peak and 0.5 dB for the high gain lost. The
@@ -302,8 +302,8 @@ of 5.6 nH).
 
 When lg toggles at code 16, tt, with a -40 dBm tone, the gain is within
 0.5 dB of the new mode's from 0.11 us after each edge, and the core current
-stays within 0.32% of its value before (modechange bench, extracted). Off at
-the high-gain swing, the shunt passes 0.81 nA with the tap forced 0.24 V
+stays within 0.31% of its value before (modechange bench, extracted). Off at
+the high-gain swing, the shunt passes 0.82 nA with the tap forced 0.24 V
 above its bias at ff_hot (lna_gainstep dc bench). The planted fault that
 takes the driver's second stage from lg instead of lgb turns the shunt on
 in high gain, and the block's on-resistance row catches it.
@@ -336,15 +336,15 @@ The slope test is needed because the code with the least IM3 at one power
 can sit where the fifth-order term cancels the third, with a slope of 0.1
 to 1.3 (design review, case R3). At the fast, hot, low-supply crossing
 every code measured from 17 to 25 had slopes under 2.5, and the search
-wrote code 15 at 1.93 dBm (slopes 2.59 / 2.54), the best valid code of
+wrote code 15 at 1.91 dBm (slopes 2.60 / 2.55), the best valid code of
 those measured there (crossing run, iip3 bench at ff, 85 C, 1.62 V, low RC,
 extracted).
 
 On the simulated tester each frame passes through the register RTL in
 Icarus and sets the DAC inputs of an ngspice two-tone run, and the levels
 come from a coherent 100 ns window after 20 ns of settling. At tt the
-search measured 10 codes and wrote code 16, at 4.60 dBm with slopes of
-3.41 and 3.20 on the lower and upper sidebands (iip3 bench, tt,
+search measured 10 codes and wrote code 16, at 4.61 dBm with slopes of
+3.42 and 3.21 on the lower and upper sidebands (iip3 bench, tt,
 extracted).
 
 Behavioural model
@@ -360,9 +360,9 @@ code from DC sweeps of the extracted core about that code's bias point, and
 take its capacitances, their slopes with vgs and its drain noise from .ac and
 .noise runs of the same core. The DAC becomes its output current and
 admittance at the code, while the replica, the test multiplexer and the
-passives stay as they are. One two-tone run at code 15 then took 30 to
-34 s against 81 to 106 s on transistors (model bench, signoff run, wall
-time with many other runs beside it).
+passives stay as they are. One two-tone run at code 15 then took 12 to
+19 s against 32 to 41 s on transistors (model bench, signoff run in CI,
+wall time with many other runs beside it).
 
 .. list-table::
    :header-rows: 1
@@ -376,75 +376,75 @@ time with many other runs beside it).
      - NF, transistors / model (dB)
    * - tt
      - 0
-     - -5.04
-     - -5.69
-     - 13.27 / 13.10
-     - -22.72 / -22.28
+     - -5.06
+     - -5.71
+     - 13.25 / 13.07
+     - -22.70 / -22.27
      - 2.99 / 3.17
    * - tt
      - 15
-     - 5.00
-     - 4.35
-     - 14.93 / 14.75
-     - -17.23 / -17.21
+     - 4.94
+     - 4.25
+     - 14.90 / 14.72
+     - -17.22 / -17.20
      - 2.42 / 2.60
    * - tt
      - 31
-     - 0.88
-     - 2.19
-     - 15.83 / 15.67
-     - -14.30 / -14.29
+     - 0.91
+     - 2.22
+     - 15.81 / 15.64
+     - -14.29 / -14.29
      - 2.14 / 2.30
    * - ss_cold
      - 0
-     - -6.27
-     - -6.79
-     - 13.51 / 13.34
-     - -19.37 / -19.30
-     - 2.48 / 2.65
+     - -6.29
+     - -6.80
+     - 13.47 / 13.31
+     - -19.37 / -19.29
+     - 2.49 / 2.66
    * - ss_cold
      - 15
-     - 1.23
-     - 0.53
-     - 15.10 / 14.95
+     - 1.17
+     - 0.49
+     - 15.07 / 14.92
      - -15.09 / -15.18
      - 2.02 / 2.18
    * - ss_cold
      - 31
-     - 1.06
-     - 2.48
-     - 15.98 / 15.84
+     - 1.08
+     - 2.47
+     - 15.95 / 15.81
      - -12.73 / -12.81
      - 1.79 / 1.92
    * - ff_hot
      - 0
-     - -4.28
+     - -4.29
      - -4.93
-     - 12.93 / 12.73
-     - -27.51 / -26.02
-     - 3.60 / 3.78
+     - 12.91 / 12.71
+     - -27.46 / -25.98
+     - 3.61 / 3.79
    * - ff_hot
      - 15
-     - 4.56
-     - 4.50
-     - 14.67 / 14.45
-     - -20.45 / -20.13
-     - 2.92 / 3.11
+     - 4.65
+     - 4.54
+     - 14.65 / 14.43
+     - -20.44 / -20.12
+     - 2.93 / 3.11
    * - ff_hot
      - 31
-     - 0.19
-     - 1.09
-     - 15.63 / 15.41
-     - -16.52 / -16.33
+     - 0.22
+     - 1.12
+     - 15.61 / 15.40
+     - -16.51 / -16.32
      - 2.58 / 2.76
 
 Gain, S11 and NF are at 2.44 GHz at the corner's own temperature, from the
 model bench (extracted blocks for the transistors). The model is within
 1.5 dB at the three codes, but its peak is not where the transistors' is.
-At tt its curve has one maximum, at code 19 (+7.35 dBm, with IM3 slopes
-outside the valid range), and its best valid code is 22 (+4.84 dBm, trim
-bench), while the transistors' code sweep peaks at code 15 (+5.01 dBm, also
-outside) and has its best valid code at 16 (+4.59 dBm) (`make code-sweep`),
+At tt its curve has one maximum, at code 19 (+7.29 dBm, with IM3 slopes
+outside the valid range), and its best valid code is 22 (+4.89 dBm, trim
+bench), while the transistors' code sweep peaks at code 15 (+4.94 dBm, also
+outside) and has its best valid code at 16 (+4.61 dBm) (`make code-sweep`),
 so a code trimmed on the model would be about four codes high on silicon. The model serves the trim row, which
 judges the search against the model's own best code, and the datasheet's
 code sweep. It does not replace the transistor search of the iip3 bench.
@@ -503,13 +503,13 @@ yet.
      - Limit
      - Run
    * - Gain, source EMF to rf_out, 2.44 GHz, worst code (dB)
-     - 13.27
-     - 12.04 (ss, 85 C)
-     - 13.90
+     - 13.25
+     - 12.01 (ss, 85 C)
+     - 13.87
      - at least 10
      - ac bench, every corner
    * - Gain at the trimmed code 16 (dB)
-     - 15.00
+     - 14.98
      - not recorded
      - not recorded
      - at most 14 (plan, open)
@@ -523,7 +523,7 @@ yet.
    * - S11, 2.40 to 2.48 GHz, worst code (dB)
      - -14.3
      - -16.3
-     - -12.7 (ss, -20 C)
+     - -12.6 (ss, -20 C)
      - at most -7
      - ac bench, every corner
    * - Stability, mu over 0.1 to 20 GHz
@@ -539,17 +539,17 @@ yet.
      - 1 to 30
      - iip3 bench, tt, ss_cold, ff_hot (17)
    * - IIP3 at the trimmed code (dBm)
-     - 4.60
-     - 1.96 (ss_cold)
-     - 4.60 (tt)
+     - 4.61
+     - 1.93 (ss_cold)
+     - 4.61 (tt)
      - at least -12, -10 at tt (-5 stretch)
-     - iip3 bench, tt, ss_cold, ff_hot (3.29)
+     - iip3 bench, tt, ss_cold, ff_hot (3.35)
    * - IM3 slopes at the trimmed code, lower / upper sideband (dB/dB)
-     - 3.41 / 3.20
-     - 2.51 / 2.59 (ff_hot)
-     - 3.41 / 3.20 (tt)
+     - 3.42 / 3.21
+     - 2.50 / 2.58 (ff_hot)
+     - 3.42 / 3.21 (tt)
      - 2.5 to 3.5, both
-     - iip3 bench, tt, ss_cold (3.08 / 2.99), ff_hot
+     - iip3 bench, tt, ss_cold (3.09 / 2.99), ff_hot
    * - Supply power at the trimmed code (mW)
      - 5.98
      - tt only
@@ -557,13 +557,13 @@ yet.
      - at most 12, at tt
      - iip3 bench, tt
    * - IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm)
-     - 0.17 (-20 C end)
+     - 0.18 (-20 C end)
      - 0.16 (ff_hot, -20 C)
-     - 1.29 (ss_cold, -20 C)
+     - 1.32 (ss_cold, -20 C)
      - at least -12
      - iip3held bench, every corner
    * - IM3 slope of the held code at the end that sets its figure, sideband farthest from 3 (dB/dB)
-     - 2.87 (-20 C)
+     - 2.88 (-20 C)
      - 2.87 (ff_hot, -20 C)
      - 2.90 (ss_cold, -20 C)
      - 2.5 to 3.5
@@ -575,9 +575,9 @@ yet.
      - at most 5
      - testpin bench, every corner
    * - Test-pin error, sigma of 20 mismatch samples (%)
-     - 2.39
-     - 2.24 (ff)
-     - 2.44 (ss)
+     - 3.36
+     - 2.84 (ff)
+     - 3.90 (ss)
      - reported
      - testpin bench, every corner (ss and ff from the samples' run logs)
    * - Core current at code 0 (mA)
@@ -593,9 +593,9 @@ yet.
      - 3.6 to 4.4
      - testpin bench, every corner
    * - Smallest step between codes, 20 mismatch samples (uA)
-     - 57.8
-     - 55.6 (ss)
-     - 67.0
+     - 57.2
+     - 55.0 (ss)
+     - 67.1
      - at least 1
      - testpin bench, every corner
    * - Replica stack top at code 31 (V)
@@ -605,21 +605,21 @@ yet.
      - at most 1.25
      - testpin bench, every corner
    * - Whole circuit, code 1 over the serial port while asleep, gain 2 us after wake-up (dB)
-     - 13.39
-     - 13.09 (ff_hot)
-     - 13.57 (ss_cold)
+     - 13.36
+     - 13.08 (ff_hot)
+     - 13.53 (ss_cold)
      - at least 10
      - chip bench, every corner
    * - Model IIP3 against transistors, worst of codes 0, 15 and 31 (dB)
      - 1.31
      - 0.90 (ff_hot)
-     - 1.43 (ss_cold)
+     - 1.39 (ss_cold)
      - at most 1.5
      - model bench, every corner
    * - IIP3 at the procedure's code below the best of all 32 codes, model (dB)
      - 0
      - 0 (tt)
-     - 0.028 (ss_cold)
+     - 0.027 (ss_cold)
      - at most 1.0
      - trim bench, every corner
    * - Register routing violations after the stock flow
@@ -674,7 +674,7 @@ yet.
 The gain at the trimmed code is over the 14 dB that the plan set to hold the
 swing at the off mixer switch. At the fast, hot, high-resistance crossing
 the search wrote code 7, where two -30 dBm tones give -8.6 dBm per tone at
-rf_out, at 5.42 dBm with IM3 slopes of 2.65 and 2.84 (crossing run, iip3
+rf_out, at 5.24 dBm with IM3 slopes of 2.68 and 2.86 (crossing run, iip3
 bench, extracted, lg low). The row stays open.
 
 Curves at tt
@@ -704,20 +704,20 @@ each, as the iip3 bench does.
      - S11, worst over 2.40 to 2.48 GHz (dB)
      - Gain peak
    * - 0
-     - 13.27
-     - 12.85 to 13.68
+     - 13.25
+     - 12.82 to 13.65
      - 2.99
      - -20.9
-     - 15.35 dB at 2.12 GHz
+     - 15.34 dB at 2.10 and 2.12 GHz
    * - 15
-     - 14.93
-     - 14.52 to 15.32
+     - 14.90
+     - 14.49 to 15.30
      - 2.42
      - -17.0
-     - 17.13 dB at 2.08 GHz
+     - 17.12 dB at 2.08 GHz
    * - 31
-     - 15.83
-     - 15.43 to 16.22
+     - 15.81
+     - 15.41 to 16.20
      - 2.14
      - -14.3
      - 18.16 dB at 2.06 GHz
@@ -734,7 +734,7 @@ extracted).
    Gain and S11 in both modes at code 16, the code written at tt
    (datasheet_ac bench, tt, 27 C, extracted).
 
-At 2.44 GHz and code 16 the gain is 15.00 dB with lg low and -2.45 dB with
+At 2.44 GHz and code 16 the gain is 14.98 dB with lg low and -2.45 dB with
 lg high, and S11 is -17.0 and -17.4 dB (datasheet_ac bench, tt, extracted).
 
 .. figure:: images/datasheet_intercept.png
@@ -746,8 +746,8 @@ lg high, and S11 is -17.0 and -17.4 dB (datasheet_ac bench, tt, extracted).
 
 The output levels are per tone at rf_out, referred to 50 ohm, and the input
 is the available power of each tone. At -35 dBm the 1:1 and 3:1 lines of
-the worse (upper) sideband cross at +4.8 dBm in and +25.8 dBm out. The -35
-and -30 dBm points give +4.59 dBm with slopes of 3.41 and 3.20 on the lower
+the worse (upper) sideband cross at +4.9 dBm in and +25.8 dBm out. The -35
+and -30 dBm points give +4.61 dBm with slopes of 3.42 and 3.21 on the lower
 and upper sidebands, as the code sweep does at tt. From -35 to -27.5 dBm
 both IM3 products stay within 2 dB of the 3:1 line. Above -25 dBm the IM3
 rises faster (4.8 dB/dB for the lower product from -22.5 to -20 dBm), and
@@ -777,35 +777,35 @@ The held sweep keeps code 16, the code that the search writes at tt and
      - Worse sideband
      - Valid
    * - -20
-     - 0.17
-     - 2.92 / 2.87
+     - 0.18
+     - 2.92 / 2.88
      - upper
      - yes
    * - 0
-     - 1.71
-     - 3.02 / 2.95
+     - 1.73
+     - 3.03 / 2.95
      - upper
      - yes
    * - 27
-     - 4.60
-     - 3.41 / 3.20
+     - 4.61
+     - 3.42 / 3.21
      - upper
      - yes
    * - 50
-     - 7.65
-     - 4.17 / 4.83
+     - 7.42
+     - 4.10 / 4.79
      - lower
      - no
    * - 85
-     - 4.15
-     - 2.72 / 2.65
+     - 4.08
+     - 2.73 / 2.68
      - lower
      - yes
 
 At 50 C both slopes lie outside the 2.5 to 3.5 that the trim accepts, so
-the 7.65 dBm there is not a valid intercept. The iip3held bench measures
+the 7.42 dBm there is not a valid intercept. The iip3held bench measures
 only the ends of the range, and at -20 C this sweep gives the same
-0.17 dBm as that bench at tt (held_sweep bench, tt, extracted).
+0.18 dBm as that bench at tt (held_sweep bench, tt, extracted).
 
 Layout
 ------
@@ -831,4 +831,4 @@ GDS of `make layout`.
 .. figure:: images/lna_gainstep.png
    :width: 50%
 
-   lna_gainstep, 20.1 by 10.1 um.
+   lna_gainstep, 18.8 by 16.6 um.

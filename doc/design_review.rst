@@ -207,7 +207,7 @@ netlists.
        1.9 dB at every corner and temperature, judged at the worst code so
        that it holds at any trimmed code. The step is printed beside it, and
        the onetone bench reads the peak at rf_out for -10 dBm.
-     - low_gain row met at every corner and temperature, worst 0.36 dB
+     - low_gain row met at every corner and temperature, worst 0.35 dB
        (ss_cold, 85 C), steps of 14.6 to 20.2 dB (ac bench, extracted).
        low_gain_swing row, worst 0.234 V at ss_cold (onetone bench).
    * - R21
@@ -219,11 +219,11 @@ netlists.
        the high gain by 1.6 dB, left 2.58 dB in low gain at code 16 and lost
        the sharp IIP3 peak, so the design has the nfet shunt, 34/0.15 um, on
        the tap of Cout, with Ld at 5.4 nH for its off capacitance.
-     - high_gain_cost row at every corner and temperature, worst 0.072 dB
+     - high_gain_cost row at every corner and temperature, worst 0.104 dB
        (ss_cold, 85 C) against the design before the mode (modecost
-       bench). Code sweep and current map redone (`make code-sweep`,
-       `make map-design_extracted`): best valid code 16 at +4.60 dBm, one
-       maximum.
+       bench). Code sweep and current map redone with the res_high_po
+       divider (`make code-sweep`, `make map-design_extracted`): best valid
+       code 16 at +4.61 dBm, one maximum.
    * - R22
      - An off switch on an RF node conducts at the high-gain swing, about
        0.24 V peak at ff, 85 C, high resistance.
@@ -234,7 +234,7 @@ netlists.
        slope at 85 C to 2.40 at ff_hot and 2.47 at ss_cold (see the note on
        the low-gain mode).
      - im3_slope_held row at every corner, worst 2.87 (ff_hot). The shunt
-       passes 0.81 nA at ff_hot with the tap 0.24 V above its bias
+       passes 0.82 nA at ff_hot with the tap 0.24 V above its bias
        (lna_gainstep dc bench). The iip3 bench at the ff, 85 C,
        high-resistance crossing with lg low is in doc/crossings.rst.
    * - R38
@@ -244,8 +244,10 @@ netlists.
      - The mode leaves the core alone. The shunt's off capacitance reaches
        d through Cout's first half, and Ld of 5.4 nH re-centres the tank
        for it.
-     - nf_stretch row at tt with the shunt in place and lg low: 2.988 dB,
-       from 2.990 dB before the mode (ac bench, extracted).
+     - nf_stretch row at tt with the shunt in place and lg low: 2.990 dB
+       (ac bench, extracted). It read 2.988 dB while the tap divider was
+       res_xhigh_po, which made no noise in .noise (see the note on the
+       low-gain mode).
    * - R24
      - Power-down leaves the reference running. With en low the 20 uA of
        iref still flows through the reference diode, and the register's
@@ -306,8 +308,8 @@ netlists.
        other end's at both powers, and otherwise the slope row fails.
      - pytest cases with one valid and one invalid sideband (search, best
        of 32, intercept) and for the held bench's ends. iip3 bench: code 16
-       at tt (4.60 dBm, slopes 3.41 / 3.20), 20 at ss_cold (1.97 dBm,
-       3.09 / 2.99), 17 at ff_hot (3.29 dBm, 2.50 / 2.58). Trim row met at
+       at tt (4.61 dBm, slopes 3.42 / 3.21), 20 at ss_cold (1.93 dBm,
+       3.09 / 2.99), 17 at ff_hot (3.35 dBm, 2.50 / 2.58). Trim row met at
        every corner.
    * - R30
      - The im3_slope row printed the written code's worse-sideband slope,
@@ -319,8 +321,8 @@ netlists.
        sidebands' slopes.
      - pytest case of the search with each sideband farthest from 3 in
        turn, and the im3_slope row at every corner (iip3 bench, extracted):
-       3.41 at tt (3.41 / 3.20), 3.09 at ss_cold (3.09 / 2.99) and 2.50 at
-       ff_hot (2.50 / 2.58), the last 0.003 from the limit.
+       3.42 at tt (3.42 / 3.21), 3.09 at ss_cold (3.09 / 2.99) and 2.50 at
+       ff_hot (2.50 / 2.58), the last 0.004 from the limit.
    * - R31
      - The held rule compares each end's single-power IIP3s, which is IM3
        relative to the tones, while its code, note and row text said IM3.

@@ -53,9 +53,26 @@ block (modechange bench, tt).
 
 The off shunt's capacitance detunes the drain tank, so Ld went from 5.6 to
 5.4 nH, which restores the high gain of the design before the mode
-(modecost bench) and lowers NF at code 0 at tt from 2.9899 to 2.988 dB.
+(modecost bench) and lowered NF at code 0 at tt from 2.9899 to 2.988 dB
+(with the first divider, whose resistors made no noise, see below).
 
 The finger merge (spice/merge_fingers.py) first refused the extracted gain
 step, because the driver's output node is also a resistor's terminal and
 the script took it for a private stack node. A node that any element other
 than a transistor or capacitor touches is now left alone.
+
+The divider was first two res_xhigh_po bars, 103 kohm to lgb and 40 kohm to
+vss. That device made no noise in .noise here: with the cells of the
+sign-off ac bench at tt, NF at code 0 was 2.9881 dB with it, 2.9896 dB with
+ideal resistors of the same values and 2.9879 dB with those made noiseless.
+Its voltage-dependent body also cost CPU in every transient. One two-tone
+run at code 16, -35 dBm, tt, took 21.5 s with it and 20.1 s with res_high_po
+of the same values on the transistors, and 6.4 s against 4.5 s on the core
+model, which brought the whole sign-off run over its CPU budget. The divider
+is now 7:3 of one res_high_po bar (0.35 by 14 um), about 95 and 41 kohm,
+stacked above the switch, and gives 509, 451 and 564 mV on the tap at tt,
+ss_cold and ff_hot (lna_gainstep dc bench). In the same ac runs the 7:3
+chain gave 2.9900 dB at code 0, 10:4 gave 2.9899 dB and 14:6 2.9898 dB, so
+a longer chain buys nothing that the simulation can resolve. The sign-off
+run gives 2.9904 dB with the drawn block (ac bench, tt, extracted), against
+the 3.0 dB of the stretch row.

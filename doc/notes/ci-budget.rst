@@ -1,0 +1,83 @@
+CI over its CPU budget
+======================
+
+With the low-gain mode in place, two runs of `.ci/run` in fresh clones took
+144.4 and 152.1 CPU-minutes against the 150 that CI allows. A later run of
+`signoff run signoff/thetalin.toml` alone took 151.1 CPU-minutes here
+(8796 s user, 269 s system, 21 min 15 s on 8 cores), and the other four
+configurations took about 3 CPU-minutes together, so the budget was not
+met at all.
+
+We read each ngspice process's own CPU time from /proc every 2 s during that
+run and summed them by bench. The largest were the planted trim fault
+(1287 s, the trim bench rerun at every corner), the held IIP3 bench
+(1121 s), the test-pin bench (at least 623 s), the chip bench (567 s) and
+the wake-up bench (510 s). The sampler started a few minutes into the run,
+so the benches that ran first (ac, stab, the first iip3 points) are not in
+these figures.
+
+Two causes were found by timing single runs on an otherwise idle machine.
+
+- The gain step's tap divider was res_xhigh_po. Its body is a resistor
+  whose value is an expression of the voltage across it, and that costs
+  CPU at every time step. One two-tone run (code 16, -35 dBm, tt, the cells
+  of the sign-off run) took 21.5 s on the transistors and 6.4 s on the
+  core model with it, and 20.1 s and 4.5 s with res_high_po of the same
+  values. The same device also made no noise in .noise (see the note on
+  the low-gain mode). The divider is now res_high_po.
+- The test-pin and stab decks solve the full extracted netlist finger by
+  finger, where ngspice's default sparse solver is slow. With `.option klu`
+  a test-pin run at tt, 27 C took 8.4 s against 11.7 s and a stab run
+  16.8 s against 23.7 s, with every printed figure the same to the last
+  digit. One transistor two-tone run took 15.7 s against 17.8 s, with the
+  tones and IM3 the same within 1e-8 dB.
+
+KLU is not used everywhere. The ac deck runs .noise, which KLU breaks here.
+On the core model's two-tone run KLU gave a fundamental of -29.2 dBm
+against -14.1 dBm with the default solver (code 16, -35 dBm, tt), so the
+model runs keep the default solver, and a pytest case checks both decks'
+solver. The wakeup, chip, onetone, modechange and powerdown decks hold a
+small collapsed netlist. There KLU saved at most 7% (chip) and moved printed
+figures of the wakeup, onetone and powerdown decks in their fourth to sixth
+digit, so they keep the default solver too.
+
+The resistors added to the gain step also changed the test-pin bench's
+mismatch samples. The kit draws each device's mismatch in netlist order,
+and the gain step comes before the DAC and the replica in the top level.
+With the same deck, KLU or not, the sigma of the test-pin error over the 20
+samples at tt went from 2.39% with the res_xhigh_po divider to 3.36% with
+the res_high_po one (largest sample 9.8% and 15.1%). The row reports that
+spread and sets no limit on it.
+
+After both changes, `.ci/run` in a fresh clone with an empty HOME and TERM
+unset took 18 min 51 s and 122.8 CPU-minutes (7103 s user, 266 s system),
+with every configuration ending SIGNOFF PASS. The per-process sums of that
+run give the benches that still cost most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (configuration thetalin)
+     - CPU (s)
+   * - iip3held
+     - 909
+   * - trim
+     - 881
+   * - trim fault (dac_msb_lsb_swapped)
+     - 805
+   * - iip3
+     - 694
+   * - ac
+     - 582
+   * - chip
+     - 494
+   * - wakeup
+     - 407
+   * - model
+     - 335
+   * - onetone
+     - 294
+   * - testpin
+     - 288
+   * - stab
+     - 192

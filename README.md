@@ -21,23 +21,23 @@ Every figure below comes from `signoff run signoff/thetalin.toml`, the run that 
 
 | Figure | tt, 27 C | Worst over corners and temperatures | Limit | Bench |
 |---|---:|---:|---|---|
-| Gain, source EMF to rf_out, 2.44 GHz (dB) | 13.27 | 12.04 (ss, 85 C) | at least 10 | ac |
+| Gain, source EMF to rf_out, 2.44 GHz (dB) | 13.25 | 12.01 (ss, 85 C) | at least 10 | ac |
 | Noise figure (dB) | 2.99 | 4.02 (ss, 85 C) | at most 4.5 (3.0 stretch, met at tt) | ac |
-| S11, 2.40 to 2.48 GHz (dB) | -14.3 | -12.7 (ss, -20 C) | at most -7 | ac |
+| S11, 2.40 to 2.48 GHz (dB) | -14.3 | -12.6 (ss, -20 C) | at most -7 | ac |
 | Stability, mu over 0.1 to 20 GHz | 1.035 | 1.030 (ss, 85 C) | at least 1 | stab |
 | Trimmed code | 16 | 20 (ss), 17 (ff) | 1 to 30 (project row) | iip3 |
-| IIP3 at the trimmed code (dBm) | 4.60 | 1.96 (ss) | at least -12, -10 at tt (-5 stretch) | iip3 |
-| IM3 slopes at the trimmed code, lower / upper sideband (dB/dB); the row takes the one farthest from 3 | 3.41 / 3.20 | 3.08 / 2.99 (ss), 2.51 / 2.59 (ff) | 2.5 to 3.5, both | iip3 |
+| IIP3 at the trimmed code (dBm) | 4.61 | 1.93 (ss) | at least -12, -10 at tt (-5 stretch) | iip3 |
+| IM3 slopes at the trimmed code, lower / upper sideband (dB/dB); the row takes the one farthest from 3 | 3.42 / 3.21 | 3.09 / 2.99 (ss), 2.50 / 2.58 (ff) | 2.5 to 3.5, both | iip3 |
 | Power at the trimmed code (mW) | 5.98 | | at most 12, at tt | iip3 |
-| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.17 | 0.16 (ff, -20 C) | at least -12 | iip3held |
+| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.18 | 0.16 (ff, -20 C) | at least -12 | iip3held |
 | Test-pin error, 20 times the copy against the core (%) | 0.60 | 2.09 (ss, 85 C) | at most 5 | testpin |
-| Test-pin error, sigma of 20 mismatch samples (%) | 2.39 | | reported | testpin |
+| Test-pin error, sigma of 20 mismatch samples (%) | 3.36 | | reported | testpin |
 | Core current at code 0 (mA) | 2.01 | 1.93 to 2.12 | 1.8 to 2.2 (project row) | testpin |
 | Core current at code 31 (mA) | 3.97 | 3.83 to 4.15 | 3.6 to 4.4 (project row) | testpin |
-| Smallest step between codes, 20 mismatch samples (uA) | 57.8 | 55.6 (ss) | at least 1 (project row) | testpin |
-| Whole circuit, code 1 written over the serial port while asleep, gain 2 us after wake-up (dB) | 13.39 | 13.09 (ff) | at least 10 | chip |
-| Model IIP3 against the transistors, worst of codes 0, 15 and 31 (dB) | 1.31 | 1.43 (ss) | at most 1.5 | model |
-| Search on the model, IIP3 below the best of all 32 codes (dB) | 0 | 0.028 (ss) | at most 1 | trim |
+| Smallest step between codes, 20 mismatch samples (uA) | 57.2 | 55.0 (ss) | at least 1 (project row) | testpin |
+| Whole circuit, code 1 written over the serial port while asleep, gain 2 us after wake-up (dB) | 13.36 | 13.08 (ff) | at least 10 | chip |
+| Model IIP3 against the transistors, worst of codes 0, 15 and 31 (dB) | 1.31 | 1.39 (ss) | at most 1.5 | model |
+| Search on the model, IIP3 below the best of all 32 codes (dB) | 0 | 0.027 (ss) | at most 1 | trim |
 | Register after the stock flow: routing violations | 0 | | 0 | flow |
 | Register after the stock flow: worst setup / hold slack, slow and fast, 5% derate (ns) | 7.85 / 0.196 | | at least 0 | flow |
 | Register after the stock flow: its testbench on the routed netlist, failed or unknown outputs | 0 | | 0 (project row) | flow |
@@ -48,19 +48,19 @@ Every figure below comes from `signoff run signoff/thetalin.toml`, the run that 
 | Wake-up, code 31, to the gain within 0.5 dB (us) | 1.0 | 1.2 (ss) | at most 2 (project row) | wakeup |
 | Core current 5 us after wake-up against before sleep, code 31 (%) | 0 | 0 | within 2 (project row) | powerdown |
 | Test-pin current asleep, te high and the copy selected (uA) | 0.015 | 0.020 (ff) | at most 0.5 (project row) | chip |
-| Gain with lg high, worst code (dB) | -1.35 | 0.36 (ss, 85 C) | at most 1.9 (project row) | ac |
+| Gain with lg high, worst code (dB) | -1.36 | 0.35 (ss, 85 C) | at most 1.9 (project row) | ac |
 | Step between the modes, least to most over codes (dB) | 17.2 to 17.8 | 14.6 (ss, 85 C) to 20.2 (ff, -20 C) | reported | ac |
 | S11 with lg high (dB) | -13.9 | -12.8 (ff, -20 C) | at most -7 (project row) | ac |
 | Stability with lg high, mu | 1.189 | 1.139 (ss, 85 C) | at least 1 (project row) | stab |
 | Noise figure with lg high, worst code (dB) | 4.61 | 5.53 (tt, 85 C) | reported | ac |
 | Compression at -10 dBm against -40 dBm, lg high, worst code (dB) | -0.40 | -0.34 (ff) | at most 1 (project row) | onetone |
 | Peak at rf_out for -10 dBm, lg high, worst code (V) | 0.210 | 0.234 (ss) | at most 0.25 (project row) | onetone |
-| High gain lost against the design before the low-gain mode, worst code (dB) | 0.046 | 0.072 (ss, 85 C) | at most 0.5 (project row) | modecost |
-| lg toggled at code 16: gain within 0.5 dB of the new mode's (us) / core current moved (%) | 0.11 / -0.32 | | at most 1 / within 1, at tt (project rows) | modechange |
+| High gain lost against the design before the low-gain mode, worst code (dB) | 0.071 | 0.104 (ss, 85 C) | at most 0.5 (project row) | modecost |
+| lg toggled at code 16: gain within 0.5 dB of the new mode's (us) / core current moved (%) | 0.11 / -0.31 | | at most 1 / within 1, at tt (project rows) | modechange |
 
-The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 81 to 106 s on the transistors and 30 to 34 s on the model (model bench, signoff run, wall time with many other runs beside it), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.35 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+4.84 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+5.01 dBm, also outside) and has its best valid code at 16 (+4.59 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner, with 1.43 dB at ss_cold, a margin under the simulation's own accuracy.
+The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 32 to 41 s on the transistors and 12 to 19 s on the model (model bench, signoff run in CI, wall time with many other runs beside it), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.29 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+4.89 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+4.94 dBm, also outside) and has its best valid code at 16 (+4.61 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner, with 1.39 dB at ss_cold, a margin under the simulation's own accuracy.
 
-The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 16, +4.59 dBm, 9.6 dB above code 0 and 3.7 dB above code 31. Codes 12 to 15 lie nearer the peak, but one sideband's IM3 slope there is above 3.5. The written code's slopes sit 0.09 inside the range at tt (3.41) and 0.005 at ff_hot (2.505, iip3 bench), the latter a margin under the simulation's own accuracy. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (testpin bench, sigma of 20 mismatch samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.01 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 15.00 dB at tt (ac bench at code 16), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
+The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_sweep_tt.rst) puts the best valid code at 16, +4.61 dBm, 9.7 dB above code 0 and 3.7 dB above code 31. Codes 12 to 15 lie nearer the peak, but one sideband's IM3 slope there is above 3.5. The written code's slopes sit 0.08 inside the range at tt (3.42) and 0.004 at ff_hot (2.504, iip3 bench), the latter a margin under the simulation's own accuracy. The core current steps by 63 uA a code at tt, and its mismatch spread is 0.14 mA (testpin bench, sigma of 20 mismatch samples at code 15, tt), about 2.3 codes, so the peak sits more than six sigma from either end of the range. The replica stack top at code 31 is 1.01 V at ss, -20 C and 1.62 V, against 1.25 V for the DAC's headroom (project row stack_top). The gain at the trimmed code is 14.98 dB at tt (ac bench at code 16), over the plan's 14 dB ceiling, which stays in `signoff/pending` with the figures still open and the parts not built; CI prints that list.
 
 ## Blocks
 
@@ -69,7 +69,7 @@ The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_s
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | M1, nfet_01v8_lvt 400/0.15 um in 100 fingers, under a native nfet_03v3_nvt cascode of 20 devices of 80/0.65 um | 85.2 by 54.6 um |
 | `lna_replica` | `spice/lna_replica.spice`, `layout/lna_replica.tcl` | M1r and M2r at a twentieth of the core in fingers, the test copy M1c and M2c, and 25 ohm source resistors, as one common-centroid group, with pull-downs on top and vb for power-down | 38.9 by 25.1 um |
 | `lna_dac` | `spice/lna_dac.spice`, typed out by `spice/lna_dac.py`; `layout/lna_dac.tcl` | 20 uA reference behind an enable switch, 1:5 mirror, PMOS diode of 33 units, base of 31 units and gate-switched bits of 1 to 16 units, the PMOS units in a common-centroid array with a ring of dummies, and the power-down pulls with their inverter | 147.8 by 232.7 um |
-| `lna_gainstep` | `spice/lna_gainstep.spice`, `layout/lna_gainstep.tcl` | Low-gain shunt, nfet_01v8 34/0.15 um in 8 fingers from the tap of Cout to vss, its gate behind 14.7 kohm, a divider that holds the tap near 0.5 V with lg low, and a driver from lg, whose first stage is a NOR with sleep | 20.1 by 10.1 um |
+| `lna_gainstep` | `spice/lna_gainstep.spice`, `layout/lna_gainstep.tcl` | Low-gain shunt, nfet_01v8 34/0.15 um in 8 fingers from the tap of Cout to vss, its gate behind 14.7 kohm, a 7:3 divider of res_high_po bars that holds the tap near 0.5 V with lg low, and a driver from lg, whose first stage is a NOR with sleep | 18.8 by 16.6 um |
 | `lna_testmux` | `spice/lna_testmux.spice` | Two transmission gates, vb through 14.9 kohm of res_high_po | no |
 | `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (6.8 nH), Ls (0.75 nH) and Ld (5.4 nH) | no |
 | `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout as two 2.5 pF halves around the shunt's tap, RB (9.5 kohm), the 10 pF cascode gate bypass and the replica gate bypass (kit devices) | no |
@@ -78,7 +78,7 @@ The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_s
 
 The drawn blocks are Magic scripts built from the kit's device generators (`make layout` writes their GDS into build/layout). Each has a configuration of its own in `signoff/` (`lna_core.toml`, `lna_replica.toml`, `lna_dac.toml`, `lna_gainstep.toml`) with DRC, LVS and one row on the block alone, and `signoff/thetalin.toml` simulates their extracted netlists. The test multiplexer keeps its estimated wire loads in `spice/wires/`. The wiring between the drawn blocks, the inductors and the pads is not drawn and is in no netlist.
 
-For the transient runs the Python benches (iip3, iip3held, chip, wakeup, onetone, modechange and modecost) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches.
+For the transient runs the Python benches (iip3, iip3held, chip, wakeup, onetone, modechange and modecost) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches. The transistor two-tone runs and the testpin and stab decks select ngspice's KLU solver, which gave the same figures in 12 to 30% less CPU. The ac deck (whose .noise KLU breaks) and the core model's runs (where KLU put the fundamental 15 dB low) keep the default solver.
 
 ## Ports
 
@@ -134,7 +134,7 @@ make test   # the same builds, pytest, the Icarus register test, then signoff ru
 
 Both commands first build the project's Python environment in `.venv` from `requirements.txt` (numpy, pytest, matplotlib), and build it again whenever that file is newer than the environment. Every Python step of the Makefile runs in it, and its `bin` folder leads the path, so the sign-off benches' `python3` is that environment too. The first build needs the Python package registry once.
 
-`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). In a fresh clone with an empty HOME and no terminal type, on 8 cores, `make` took 5 min 6 s (464 s of CPU, the Python environment included) and wrote code 16 at 4.60 dBm. `.ci/run` in another fresh clone, which runs `make rtl` and `make test`, ended SIGNOFF PASS on every configuration in 21 min 33 s (144.4 CPU-minutes) and, in a second clone of the same design, 22 min 36 s (152.1 CPU-minutes), over the 150 CPU-minutes that CI allows. The low-gain step's poly resistors made every two-tone run about 24% slower.
+`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). In a fresh clone with an empty HOME and no terminal type, on 8 cores, `make` took 5 min 6 s (464 s of CPU, the Python environment included) and wrote code 16 at 4.60 dBm. `.ci/run` in another fresh clone, which runs `make rtl` and `make test`, ended SIGNOFF PASS on every configuration in 18 min 51 s and 122.8 CPU-minutes, within the 150 CPU-minutes that CI allows. It had taken up to 152.1 CPU-minutes before the gain step's divider moved to res_high_po and the transistor-only decks to the KLU solver (`doc/notes/ci-budget.rst`).
 
 `.ci/run` installs the system packages that the two commands use (make, patch, Python's venv module) where they are missing, checks that the EDA tools are there and runs `make test`. One bench at one corner runs with `signoff sim signoff/thetalin.toml BENCH --corner tt` once `make venv rtl layout extracted` has built the Python environment, the register images (the chip bench needs them), the GDS and the extracted netlists, with `.venv/bin` on the path. Two runs of one bench at once need their own `--out` folders.
 
