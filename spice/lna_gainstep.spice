@@ -13,7 +13,7 @@ XRG gate gsw vss sky130_fd_pr__res_high_po w=0.35 l=14 $ lets the off gate float
 * swing and pulled the IM3 slope at 85 C under 2.5. A lift to vdd held it off
 * too, but took rf_out to -0.69 V when lg rose.
 * The divider is 7:3 of equal res_high_po segments, about 95 k over 41 k at tt.
-* res_xhigh_po made no noise in .noise here and cost about 1.7 s of CPU in
+* res_xhigh_po made no noise in .noise here and cost 1.4 to 1.9 s of CPU in
 * every two-tone run, for its voltage-dependent body.
 XRT1 lgb bias1 vss sky130_fd_pr__res_high_po w=0.35 l=14
 XRT2 bias1 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=14

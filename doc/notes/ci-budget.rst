@@ -32,8 +32,9 @@ Two causes were found by timing single runs on an otherwise idle machine.
   digit. One transistor two-tone run took 15.7 s against 17.8 s, with the
   tones and IM3 the same within 1e-8 dB.
 
-KLU is not used everywhere. The ac deck runs .noise, which KLU breaks here.
-On the core model's two-tone run KLU gave a fundamental of -29.2 dBm
+KLU is not used everywhere. The ac deck keeps the default solver: with KLU
+for its .ac analyses and the default for its .noise, a run at tt, 27 C gave
+the same figures and saved under 3% of its CPU. On the core model's two-tone run KLU gave a fundamental of -29.2 dBm
 against -14.1 dBm with the default solver (code 16, -35 dBm, tt), so the
 model runs keep the default solver, and a pytest case checks both decks'
 solver. The wakeup, chip, onetone, modechange and powerdown decks hold a
@@ -42,9 +43,9 @@ figures of the wakeup, onetone and powerdown decks in their fourth to sixth
 digit, so they keep the default solver too.
 
 The resistors added to the gain step also changed the test-pin bench's
-mismatch samples. The kit draws each device's mismatch in netlist order,
-and the gain step comes before the DAC and the replica in the top level.
-With the same deck, KLU or not, the sigma of the test-pin error over the 20
+mismatch samples, although the gain step carries no current that the bench
+reads. It stands before the DAC and the replica in the top level. With the
+same deck, KLU or not, the sigma of the test-pin error over the 20
 samples at tt went from 2.39% with the res_xhigh_po divider to 3.36% with
 the res_high_po one (largest sample 9.8% and 15.1%). The row reports that
 spread and sets no limit on it.

@@ -78,7 +78,7 @@ The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_s
 
 The drawn blocks are Magic scripts built from the kit's device generators (`make layout` writes their GDS into build/layout). Each has a configuration of its own in `signoff/` (`lna_core.toml`, `lna_replica.toml`, `lna_dac.toml`, `lna_gainstep.toml`) with DRC, LVS and one row on the block alone, and `signoff/thetalin.toml` simulates their extracted netlists. The test multiplexer keeps its estimated wire loads in `spice/wires/`. The wiring between the drawn blocks, the inductors and the pads is not drawn and is in no netlist.
 
-For the transient runs the Python benches (iip3, iip3held, chip, wakeup, onetone, modechange and modecost) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches. The transistor two-tone runs and the testpin and stab decks select ngspice's KLU solver, which gave the same figures in 12 to 30% less CPU. The ac deck (whose .noise KLU breaks) and the core model's runs (where KLU put the fundamental 15 dB low) keep the default solver.
+For the transient runs the Python benches (iip3, iip3held, chip, wakeup, onetone, modechange and modecost) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches. The transistor two-tone runs and the testpin and stab decks select ngspice's KLU solver, which gave the same figures in 12 to 30% less CPU. The ac deck and the core model's runs (where KLU put the fundamental 15 dB low) keep the default solver.
 
 ## Ports
 
@@ -134,7 +134,7 @@ make test   # the same builds, pytest, the Icarus register test, then signoff ru
 
 Both commands first build the project's Python environment in `.venv` from `requirements.txt` (numpy, pytest, matplotlib), and build it again whenever that file is newer than the environment. Every Python step of the Makefile runs in it, and its `bin` folder leads the path, so the sign-off benches' `python3` is that environment too. The first build needs the Python package registry once.
 
-`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). In a fresh clone with an empty HOME and no terminal type, on 8 cores, `make` took 5 min 6 s (464 s of CPU, the Python environment included) and wrote code 16 at 4.60 dBm. `.ci/run` in another fresh clone, which runs `make rtl` and `make test`, ended SIGNOFF PASS on every configuration in 18 min 51 s and 122.8 CPU-minutes, within the 150 CPU-minutes that CI allows. It had taken up to 152.1 CPU-minutes before the gain step's divider moved to res_high_po and the transistor-only decks to the KLU solver (`doc/notes/ci-budget.rst`).
+`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). In a fresh clone with an empty HOME and no terminal type, on 8 cores, `make` took 4 min 31 s (416 s of CPU, the Python environment included) and wrote code 16 at 4.61 dBm. `.ci/run` in another fresh clone, which runs `make rtl` and `make test`, ended SIGNOFF PASS on every configuration in 18 min 51 s and 122.8 CPU-minutes, within the 150 CPU-minutes that CI allows. It had taken up to 152.1 CPU-minutes before the gain step's divider moved to res_high_po and the transistor-only decks to the KLU solver (`doc/notes/ci-budget.rst`).
 
 `.ci/run` installs the system packages that the two commands use (make, patch, Python's venv module) where they are missing, checks that the EDA tools are there and runs `make test`. One bench at one corner runs with `signoff sim signoff/thetalin.toml BENCH --corner tt` once `make venv rtl layout extracted` has built the Python environment, the register images (the chip bench needs them), the GDS and the extracted netlists, with `.venv/bin` on the path. Two runs of one bench at once need their own `--out` folders.
 
