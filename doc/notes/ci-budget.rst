@@ -52,8 +52,11 @@ spread and sets no limit on it.
 
 After both changes, `.ci/run` in a fresh clone with an empty HOME and TERM
 unset took 18 min 51 s and 122.8 CPU-minutes (7103 s user, 266 s system),
-with every configuration ending SIGNOFF PASS. The per-process sums of that
-run give the benches that still cost most.
+with every configuration ending SIGNOFF PASS. A second fresh clone, whose
+design differed only in comments, took 20 min 49 s and 137.6 CPU-minutes
+(7960 s user, 298 s system) with the same figures, so two runs of the same
+work on this machine spread by 12%. The per-process sums of the first run
+give the benches that still cost most.
 
 .. list-table::
    :header-rows: 1
