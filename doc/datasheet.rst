@@ -561,13 +561,13 @@ yet.
      - 0.16 (ff_hot, -20 C)
      - 1.32 (ss_cold, -20 C)
      - at least -12
-     - iip3held bench, every corner
+     - iip3 bench, held figures, every corner
    * - IM3 slope of the held code at the end that sets its figure, sideband farthest from 3 (dB/dB)
      - 2.88 (-20 C)
      - 2.87 (ff_hot, -20 C)
      - 2.90 (ss_cold, -20 C)
      - 2.5 to 3.5
-     - iip3held bench, every corner
+     - iip3 bench, held figures, every corner
    * - Test-pin error, 20 times the copy against the core (%)
      - 0.60
      - 0.10
@@ -803,8 +803,8 @@ The held sweep keeps code 16, the code that the search writes at tt and
      - yes
 
 At 50 C both slopes lie outside the 2.5 to 3.5 that the trim accepts, so
-the 7.42 dBm there is not a valid intercept. The iip3held bench measures
-only the ends of the range, and at -20 C this sweep gives the same
+the 7.42 dBm there is not a valid intercept. The iip3 bench's held figures
+come from the ends of the range alone, and at -20 C this sweep gives the same
 0.18 dBm as that bench at tt (held_sweep bench, tt, extracted).
 
 Layout

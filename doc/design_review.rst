@@ -129,11 +129,12 @@ netlists.
      - serious
      - A project row trims at 27 C at each process corner and holds that
        code at -20 and 85 C.
-     - iip3held bench, rows iip3_held and im3_slope_held, met (worst
-       0.33 dBm, tt at -20 C, slopes 2.93 / 2.88). At ss_cold the held
-       code's slopes at 85 C fall to 2.23 / 1.28, and that end is set aside
-       because its IM3 relative to the tones lies below the -20 C end's at
-       both powers (see R28 and R31).
+     - Held figures of the iip3 bench, rows iip3_held and im3_slope_held,
+       met (worst 0.16 dBm, ff_hot at -20 C, slopes 2.90 / 2.87). At ff_hot
+       the held code's slopes at 85 C fall to 1.96 / 1.69, and that end is
+       set aside because its IM3 relative to the tones lies below the -20 C
+       end's at both powers (see R28 and R31). Where the corner is at 27 C
+       (tt) the held figures take the iip3 bench's own search.
    * - S2
      - The chip row passes when the serial write has no effect, because every
        code meets the gain row.
@@ -181,7 +182,7 @@ netlists.
      - moderate
      - No resistor in the bias path sets the peak. Its position now follows
        the cascode and its bypass capacitor, both at every corner.
-     - iip3 and iip3held benches at every corner.
+     - iip3 bench, with its held figures, at every corner.
    * - R18
      - The native cascode's model changes bins at 0.6 um, and results near
        the edge come from the fit.

@@ -155,10 +155,27 @@ def report_held(tester, result):
     for note in notes:
         print(f"held end at {note}")
     print(f"held figure from the {figure.temperature} C end")
-    print(f"trim_code = {result.code}")
-    print(f"iip3_dbm = {figure.point.iip3_dbm:.3f}")
-    print(f"im3_slope = {slope:.3f}")
-    return 0
+    print(f"held_code = {result.code}")
+    print(f"held_iip3_dbm = {figure.point.iip3_dbm:.3f}")
+    print(f"held_im3_slope = {slope:.3f}")
+
+
+def corner_temperature():
+    """The run's temperature: the sign-off corner's, else the plain run's 27 C."""
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        return float(TESTER_TEMPERATURE_C)
+    try:
+        return float(value)
+    except ValueError:
+        raise search.SearchError(f"SIGNOFF_TEMP is not a number: {value!r}") from None
+
+
+def reset_tester(folder, temperature=None):
+    tester = SimulatedTester(folder, temperature=temperature)
+    if tester.outputs.trim != 16 or tester.selected() != frame.SEL_OFF:
+        raise search.SearchError(f"register after reset holds {tester.outputs}, not code 16 with sel 0")
+    return tester
 
 
 def main(argv=None):
@@ -166,18 +183,13 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/trim)")
     parser.add_argument("--table", action="store_true", help="print the search as a table")
     parser.add_argument("--held", action="store_true",
-                        help="trim at 27 C, then hold the code at -20 and 85 C")
+                        help="also trim at 27 C and hold that code at -20 and 85 C")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/trim")
     folder.mkdir(parents=True, exist_ok=True)
-    tester = SimulatedTester(folder, temperature=TESTER_TEMPERATURE_C if args.held else None)
-    if tester.outputs.trim != 16 or tester.selected() != frame.SEL_OFF:
-        raise search.SearchError(f"register after reset holds {tester.outputs}, not code 16 with sel 0")
-
+    tester = reset_tester(folder)
     result = search.trim(tester)
-    if args.held:
-        return report_held(tester, result)
     power = supply_power_mw(tester, result.code, PINS_DBM[0])
 
     if args.table:
@@ -196,6 +208,17 @@ def main(argv=None):
     print(f"iip3_dbm = {result.iip3_dbm:.3f}")
     print(f"im3_slope = {result.slope:.3f}")
     print(f"power_mw = {power:.3f}")
+
+    # The search at a 27 C corner is the tester's own, so it is not run twice
+    if args.held:
+        if corner_temperature() == TESTER_TEMPERATURE_C:
+            held_tester, held_result = tester, result
+        else:
+            held_tester = reset_tester(folder / "held", temperature=TESTER_TEMPERATURE_C)
+            held_result = search.trim(held_tester)
+            print(f"code trimmed at {TESTER_TEMPERATURE_C} C: {held_result.code}, "
+                  f"codes measured in turn: {', '.join(str(code) for code in held_result.codes)}")
+        report_held(held_tester, held_result)
     return 0
 
 

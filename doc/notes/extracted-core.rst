@@ -31,6 +31,6 @@ lvt device of 100 fingers of 4 um at 0.6 V on the gate: 3.15 mA with nf=100,
 3.35 mA as 100 fingers, at ff). The collapsed copy now keeps nf=1 and sets m
 to the finger count, which gives the finger-by-finger current exactly
 (`spice/merge_fingers.py`). The sign-off decks (ac, stab, testpin) simulate
-the fingers as extracted. The iip3, iip3held and chip benches are command
+the fingers as extracted. The iip3 and chip benches are command
 benches and collapse their copy at run time. Copies made with m share one
 mismatch draw, and none of those benches runs mismatch samples.

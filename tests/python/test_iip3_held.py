@@ -1,5 +1,8 @@
 """Which end of the temperature range sets the held IIP3."""
 
+import pytest
+
+from thetalin import iip3_bench, search
 from thetalin.iip3_bench import HeldEnd, held_figure
 from thetalin.measure import PINS_DBM, Intercept
 
@@ -42,3 +45,13 @@ def test_no_valid_end():
     figure, slope, notes = held_figure([cold, hot])
     assert figure is cold and slope == 3.6
     assert "no end" in notes[0]
+
+
+def test_corner_temperature(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert iip3_bench.corner_temperature() == 27
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    assert iip3_bench.corner_temperature() == -20
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(search.SearchError):
+        iip3_bench.corner_temperature()

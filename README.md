@@ -29,7 +29,7 @@ Every figure below comes from `signoff run signoff/thetalin.toml`, the run that 
 | IIP3 at the trimmed code (dBm) | 4.61 | 1.93 (ss) | at least -12, -10 at tt (-5 stretch) | iip3 |
 | IM3 slopes at the trimmed code, lower / upper sideband (dB/dB); the row takes the one farthest from 3 | 3.42 / 3.21 | 3.09 / 2.99 (ss), 2.50 / 2.58 (ff) | 2.5 to 3.5, both | iip3 |
 | Power at the trimmed code (mW) | 5.98 | | at most 12, at tt | iip3 |
-| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.18 | 0.16 (ff, -20 C) | at least -12 | iip3held |
+| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.18 | 0.16 (ff, -20 C) | at least -12 | iip3 |
 | Test-pin error, 20 times the copy against the core (%) | 0.60 | 2.09 (ss, 85 C) | at most 5 | testpin |
 | Test-pin error, sigma of 20 mismatch samples (%) | 3.36 | | reported | testpin |
 | Core current at code 0 (mA) | 2.01 | 1.93 to 2.12 | 1.8 to 2.2 (project row) | testpin |
@@ -78,7 +78,7 @@ The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_s
 
 The drawn blocks are Magic scripts built from the kit's device generators (`make layout` writes their GDS into build/layout). Each has a configuration of its own in `signoff/` (`lna_core.toml`, `lna_replica.toml`, `lna_dac.toml`, `lna_gainstep.toml`) with DRC, LVS and one row on the block alone, and `signoff/thetalin.toml` simulates their extracted netlists. The test multiplexer keeps its estimated wire loads in `spice/wires/`. The wiring between the drawn blocks, the inductors and the pads is not drawn and is in no netlist.
 
-For the transient runs the Python benches (iip3, iip3held, chip, wakeup, onetone, modechange and modecost) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches. The transistor two-tone runs and the testpin and stab decks select ngspice's KLU solver, which gave the same figures in 12 to 30% less CPU. The ac deck and the core model's runs (where KLU put the fundamental 15 dB low) keep the default solver.
+For the transient runs the Python benches (iip3, chip, wakeup, onetone, modechange and modecost) simplify each extracted block without changing its circuit (`spice/merge_fingers.py`). Parallel fingers become one instance with m, the private middle nodes of the DAC's identical cascoded units are joined so that those units merge as well, and parallel capacitors are summed. One two-tone run at tt (code 18, -30 dBm per tone, extracted blocks) took 299 s of CPU finger by finger, 60 s with the fingers merged alone and 11.3 s with the DAC's units merged too, and its tones and IM3 products agreed within 0.001 dB. The fingers keep nf=1, because the kit's ff and ss corners move a device with nf=100 by 6 to 8% against the same fingers apart. Mismatch is not simulated in these benches. The transistor two-tone runs and the testpin and stab decks select ngspice's KLU solver, which gave the same figures in 12 to 30% less CPU. The ac deck and the core model's runs (where KLU put the fundamental 15 dB low) keep the default solver.
 
 ## Ports
 
