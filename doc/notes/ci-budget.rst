@@ -54,34 +54,41 @@ After both changes, `.ci/run` in a fresh clone with an empty HOME and TERM
 unset took 18 min 51 s and 122.8 CPU-minutes (7103 s user, 266 s system),
 with every configuration ending SIGNOFF PASS. A second fresh clone, whose
 design differed only in comments, took 20 min 49 s and 137.6 CPU-minutes
-(7960 s user, 298 s system) with the same figures, so two runs of the same
-work on this machine spread by 12%. The per-process sums of the first run
-give the benches that still cost most.
+(7960 s user, 298 s system) with the same figures, and a third 137.8
+CPU-minutes, so runs of the same work on this machine spread by 12%.
+
+At a corner at 27 C (tt) the held bench repeated the iip3 bench's search
+exactly, so the held figures now come from the iip3 bench, which reuses its
+own search there and runs a second one at 27 C only at the other corners.
+The figures came out the same. The next clean run took 21 min 35 s and
+137.6 CPU-minutes (7967 s user, 290 s system). Its per-process sums give
+the benches that cost most. Against the first run above, the other
+benches in it took up to 28% more CPU for the same work (onetone the same,
+chip 28% more), while the iip3 bench with its held figures took 1599 s
+against 1603 s for the two benches apart.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench (configuration thetalin)
      - CPU (s)
-   * - iip3held
-     - 909
+   * - iip3, with the held figures
+     - 1599
    * - trim
-     - 881
+     - 1038
    * - trim fault (dac_msb_lsb_swapped)
-     - 805
-   * - iip3
-     - 694
-   * - ac
-     - 582
+     - 1021
    * - chip
-     - 494
+     - 634
+   * - ac
+     - 621
    * - wakeup
-     - 407
+     - 511
    * - model
-     - 335
-   * - onetone
-     - 294
+     - 382
    * - testpin
-     - 288
+     - 332
+   * - onetone
+     - 295
    * - stab
-     - 192
+     - 234
