@@ -7,7 +7,7 @@ CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/thetalin_serial.sv
 BUILD := build/rtl
 
-.PHONY: all rtl layout extracted model images trim maps code-sweep mode-candidates test pytest logic-bench logic-report flow-bench signoff clean venv
+.PHONY: all rtl layout extracted model images trim maps code-sweep mode-candidates package-map package-search test pytest logic-bench logic-report flow-bench signoff clean venv
 
 all: rtl layout trim
 
@@ -99,7 +99,8 @@ trim: rtl extracted $(VENV_READY)
 	$(PYTHON) -m thetalin.iip3_bench --table
 
 # IIP3 against core current for each candidate, and over the codes; outside CI
-CANDIDATES := $(notdir $(wildcard spice/candidates/*))
+# (package_return has a pin more, so only the package map runs it)
+CANDIDATES := $(filter-out package_return,$(notdir $(wildcard spice/candidates/*)))
 maps: $(addprefix map-,design $(CANDIDATES))
 
 map-%_extracted: extracted $(VENV_READY)
@@ -118,6 +119,17 @@ mode-candidates: extracted $(VENV_READY)
 code-sweep: extracted $(VENV_READY)
 	mkdir -p doc/maps
 	$(PYTHON) -m thetalin.code_sweep --extracted --output doc/maps/code_sweep_tt.rst
+
+# the RF return and the decoupling against the package's leads, and the
+# production search on the package model beside the bare die's; outside CI
+package-map: extracted $(VENV_READY)
+	mkdir -p doc/maps
+	$(PYTHON) -m thetalin.package_map --output doc/maps/package.rst
+
+package-search: rtl extracted $(VENV_READY)
+	mkdir -p doc/maps
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) -m thetalin.package_search --output doc/maps/package_search.rst \
+		--sweep-output doc/maps/code_sweep_package_tt.rst
 
 # Datasheet curves at tt on the drawn blocks and their plots, outside CI.
 # The ac deck gets the kit's tt models and the cells of the sign-off ac

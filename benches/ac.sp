@@ -1,16 +1,24 @@
-* thetalin ac: gain, input match and noise figure at every trim code, in both gain modes
+* thetalin ac: gain, input match and noise figure at every trim code, in both gain modes,
+* and at codes 0, 16 and 31 in high gain with the nominal package
 
 .param code=0
 .include $ROOT/benches/top.inc
+.include $ROOT/benches/package.spice
 
-VDD vdd 0 {vdd}
-IREF vdd iref 20u
+VDD vdd_board board {vdd}
+IREF vdd_board iref 20u
+
+* the package between the die and the board, set to the bare die (leads and
+* pad near zero) until the package runs below. The die's vss is node 0, so
+* the register levels, the mixer and the output are on it, and the antenna
+* and the supply are on the board's ground, node board.
+XPKG ant rf_in vdd_board vdd 0 board package lvdd=1e-15 rvdd=1e-6 lvss=1e-15 rvss=1e-6 lrf=1e-15 cpad=1e-21
 
 * antenna port, source resistor held at 290 K whatever the corner
 * ngspice reads an instance temp of a resistor 27 C high here, so -10.15 C
 * gives 290 K. The noiseref deck holds this line to 290 K.
-VSRC src 0 dc 0 ac 1
-RSRC src rf_in 50 temp=-10.15
+VSRC src board dc 0 ac 1
+RSRC src ant 50 temp=-10.15
 
 .include $ROOT/benches/trim_levels.inc
 RVEN ven 0 1k
@@ -32,6 +40,9 @@ set step_min = 1e9
 set step_max = -1e9
 set low_s11 = -1e9
 set low_nf = -1e9
+set package_gain = 1e9
+set package_nf = -1e9
+set package_s11 = -1e9
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   * the register levels are altered in place, since a reset re-reads the whole netlist for every code
   if $k = 0
@@ -54,7 +65,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   set icore_value = "$&icore"
 
   ac lin 17 2.40g 2.48g
-  let zin = v(rf_in)/(-i(vsrc))
+  let zin = v(ant,board)/(-i(vsrc))
   let s11 = db((zin-50)/(zin+50))
   let gain = db(v(rf_out))
   let g244 = gain[8]
@@ -83,7 +94,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter rlgh = 1
   alter rlgl = 1e12
   ac lin 17 2.40g 2.48g
-  let zin = v(rf_in)/(-i(vsrc))
+  let zin = v(ant,board)/(-i(vsrc))
   let s11 = db((zin-50)/(zin+50))
   let gain = db(v(rf_out))
   let g244 = gain[8]
@@ -114,6 +125,54 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter rlgh = 1e12
   alter rlgl = 1
   destroy all
+
+  * the nominal package at codes 0, 16 and 31, high gain
+  set package_run = 0
+  if $k = 0
+    set package_run = 1
+  end
+  if $k = 16
+    set package_run = 1
+  end
+  if $k = 31
+    set package_run = 1
+  end
+  if $package_run = 1
+    alter c.xpkg.cpad = 150f
+    alter l.xpkg.lrf = 0.5n
+    alter r.xpkg.rvdd = 0.1
+    alter r.xpkg.rvss = 0.05
+    alter l.xpkg.lvss = 0.2n
+    alter l.xpkg.lvdd = 1n
+    ac lin 17 2.40g 2.48g
+    let zin = v(ant,board)/(-i(vsrc))
+    let s11 = db((zin-50)/(zin+50))
+    let gain = db(v(rf_out))
+    let g244 = gain[8]
+    let s11max = vecmax(s11)
+    set gain_value = "$&g244"
+    set s11_value = "$&s11max"
+    noise v(rf_out) vsrc lin 1 2.44g 2.44g
+    let nfk = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+    set nf_value = "$&nfk"
+    echo "code $k package: gain $gain_value dB, s11 $s11_value dB, nf $nf_value dB"
+    if $gain_value < $package_gain
+      set package_gain = $gain_value
+    end
+    if $nf_value > $package_nf
+      set package_nf = $nf_value
+    end
+    if $s11_value > $package_s11
+      set package_s11 = $s11_value
+    end
+    alter c.xpkg.cpad = 1e-21
+    alter l.xpkg.lrf = 1e-15
+    alter r.xpkg.rvdd = 1e-6
+    alter r.xpkg.rvss = 1e-6
+    alter l.xpkg.lvss = 1e-15
+    alter l.xpkg.lvdd = 1e-15
+    destroy all
+  end
 end
 
 echo "gain_db = $worst_gain"
@@ -124,5 +183,8 @@ echo "low_gain_step_min_db = $step_min"
 echo "low_gain_step_max_db = $step_max"
 echo "low_gain_s11_db = $low_s11"
 echo "low_gain_nf_db = $low_nf"
+echo "package_gain_db = $package_gain"
+echo "package_nf_db = $package_nf"
+echo "package_s11_db = $package_s11"
 .endc
 .end

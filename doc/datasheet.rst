@@ -82,7 +82,7 @@ Pins
      - Low gain, high for the low-gain mode, low for high gain
    * - vdd, vss
      - supply
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V; vss is the one ground, for the RF return, the bias and the logic (see Package)
 
 Serial register
 ---------------
@@ -307,6 +307,94 @@ the high-gain swing, the shunt passes 0.82 nA with the tap forced 0.24 V
 above its bias at ff_hot (lna_gainstep dc bench). The planted fault that
 takes the driver's second stage from lg instead of lgb turns the shunt on
 in high gain, and the block's on-resistance row catches it.
+
+Package
+-------
+
+An SoC bumps or bonds the die, and every pin then has a lead in series. The
+part is specified bare, and also with this nominal package between its pins
+and the board (benches/package.spice):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Pin
+     - Lead assumed
+   * - vdd
+     - 1 nH with 0.1 ohm
+   * - vss
+     - 0.2 nH with 0.05 ohm (several bumps or downbonds)
+   * - rf_in
+     - 150 fF of pad and ESD from rf_in to the die's vss, then 0.5 nH to the
+       antenna
+   * - rf_out
+     - none: the mixer is on the die, on its vss
+   * - logic and test pins
+     - not modelled; no RF current flows in them
+
+The die carries its own supply decoupling beside Ld's supply end, from vdd
+to vss: 10.8 pF of MIM capacitor (six 30 by 30 um units), which holds Ld's
+end at ground at 2.44 GHz, and 79 pF (44 units) through 2 ohm of
+res_generic_po, which damps the leads' resonance with the decoupling. The
+50 units hold 45,000 um2 of capacitor before the spacing between them.
+
+There is one ground pin, vss. It returns Ls and with it the core's RF
+current, the bias (replica, copy, DAC and the bypasses of top and vb), the
+decoupling, the mixer that the SoC places on the die's vss, and the
+register. A separate RF return pin for Ls was simulated and lost stability
+over the lead grid (the package map in doc/maps, `make package-map`).
+
+mu stays at least 1 from 0.1 to 20 GHz with vss leads of 0, 0.2 and 0.4 nH
+and vdd leads of 0.5 and 1.5 nH at codes 0, 16 and 31 in both gain modes, at
+every corner and temperature (stab bench). At code 16, tt, with 1 nH of vdd
+lead, mu holds up to 0.7 nH of vss lead, and falls under 1 at 0.8 nH with lg
+high and at 1 nH with lg low (the package map). The largest vss lead is
+therefore 0.7 nH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 14 19
+
+   * - Figure, nominal package, worst of codes 0, 16 and 31, high gain
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Run
+   * - Gain from the antenna's EMF to rf_out, 2.44 GHz (dB), least over -20, 27 and 85 C
+     - 12.28
+     - 11.82
+     - 12.73
+     - at least 10
+     - ac bench
+   * - NF at 2.44 GHz (dB), worst over -20, 27 and 85 C
+     - 3.79
+     - 3.99
+     - 3.58
+     - at most 4.5
+     - ac bench
+   * - S11 at the antenna's end of the lead, 2.40 to 2.48 GHz (dB), worst over -20, 27 and 85 C
+     - -14.1
+     - -13.5
+     - -14.9
+     - at most -7
+     - ac bench
+   * - mu, 0.1 to 20 GHz, over the lead grid and both gain modes, least over -20, 27 and 85 C
+     - 1.035
+     - 1.030
+     - 1.041
+     - at least 1
+     - stab bench (row judged at each corner's own temperature)
+
+At tt, 27 C the gain with the package is 13.06 dB at its worst code, 0.18 dB
+under the bare die's 13.25 dB. These rows run at three codes inside the ac
+and stab decks' loops, and the specification's rows keep the bare die's
+figures. On the package the production search writes code 16 at tt, as on
+the bare die, at 4.92 dBm with slopes 3.41 / 3.10, which is also the best
+valid code of a package code sweep at tt, and code 18 at ff_hot, one above
+the bare die's 17, at 2.90 dBm with slopes 2.61 / 2.67 (`make
+package-search`, the package search in doc/maps, extracted).
 
 Production trim
 ---------------

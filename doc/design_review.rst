@@ -10,9 +10,10 @@ the cases of the power-down mode, and R20 to R22 and R38 those of the
 low-gain mode. R28 came from a two-tone run
 made apart from the project's measurement code, which agreed with the iip3
 bench on the IM3 levels but not on the rule that judged them, and R30 and
-R31 from a reading of the signed-off design's reports. Status is as of the
-drawn core, replica, DAC and gain step, simulated from their extracted
-netlists.
+R31 from a reading of the signed-off design's reports. R39 to R44 are the
+cases of the part as an SoC mounts it, with the leads of its package. Status
+is as of the drawn core, replica, DAC and gain step, simulated from their
+extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +333,73 @@ netlists.
        relative to the tones". The relative figure is kept, because the gain
        moves by about 1.5 dB between -20 and 85 C.
      - pytest cases of the held rule (tests/python/test_iip3_held.py).
+   * - R39
+     - Ground and supply leads make the LNA unstable or cost its gain: a
+       ground lead closes a loop from the output to the input, a supply
+       lead without decoupling leaves Ld's top off ground, and decoupling
+       resonates with the leads below the band.
+     - serious
+     - A package model (benches/package.spice) between the die and the
+       board. Supply decoupling on the die from vdd to vss beside Ld: 10.8 pF
+       that holds Ld's end at 2.44 GHz, and 79 pF through 2 ohm of
+       res_generic_po that damps the resonance with the leads. Rows for gain,
+       NF, S11 and mu with the package.
+     - package_gain, package_nf and package_s11 rows at codes 0, 16 and 31,
+       every corner and temperature: least gain 11.82 dB (ss_cold, 85 C),
+       worst NF 3.99 dB (ss_cold, 85 C), worst S11 -13.5 dB (ss_cold,
+       -20 C) (ac bench, extracted). package_stability row: least mu 1.030
+       at ss_cold (stab bench, extracted). The package map in doc/maps
+       (`make package-map`, tt).
+   * - R40
+     - Runs without the pad are no evidence of stability: the die's vss
+       bounces at the leads' resonance with the decoupling, and the pad
+       carries the bounce into rf_in.
+     - serious
+     - The package model carries the 150 fF pad from rf_in to the die's vss
+       in every package run, and the decoupling and the return were chosen
+       on it over the whole lead grid.
+     - The package map (tt): with the damping resistor at 0.5 or 1 ohm mu
+       fell under 1 at 14 and 6 of the 36 grid points, at 1.5 to 3 ohm at
+       none. The planted fault (damping resistor left out) gave mu -1.63 at
+       tt and is caught by the package_stability row.
+   * - R41
+     - Splitting the grounds breaks the replica's tracking of the core: 1 mV
+       between the core's and the replica's grounds moves code 16's current
+       by 1.8%.
+     - serious
+     - The grounds are not split. The package map's split return
+       (spice/candidates/package_return, with the replica and bypasses
+       Kelvin-returned to vss_rf) lost mu at 24 of 36 grid points, and at 11
+       with no lead on vss_rf, while one ground with the decoupling held
+       every point. The replica and the core share vss.
+     - The package map (tt). No offset runs, since no second ground pin
+       exists.
+   * - R42
+     - New rows with no cut overrun CI.
+     - serious
+     - The package rows run at codes 0, 16 and 31 inside the existing ac and
+       stab loops (three ac and noise runs and 36 sp runs a temperature);
+       the bare-die rows keep every code. The planted fault aims at the
+       package_stability row, which runs the stab bench at the three
+       corners only.
+     - CI's wall and CPU time in the README. The stab deck at tt, 27 C took
+       23.5 s of CPU with the package grid and 14.5 s without it
+       (standalone ngspice on the sign-off deck).
+   * - R43
+     - IIP3 with the package was to be checked at the bare die's code,
+       while the search runs on the mounted part and picks its own code.
+     - moderate
+     - `make package-search` runs the iip3 bench under `signoff sim` at tt
+       and ff_hot on the bare die and with signoff's parameter package=1, and
+       a package code sweep at tt (`code_sweep --package`).
+     - The package search in doc/maps: tt wrote code 16 on both, 4.61 dBm
+       bare (slopes 3.42 / 3.21) and 4.92 dBm with the package (3.41 /
+       3.10), which is also the best valid code of the package sweep;
+       ff_hot wrote 17 bare (3.35 dBm, 2.50 / 2.58) and 18 with the package
+       (2.90 dBm, 2.61 / 2.67).
+   * - R44
+     - A separate RF return pin has no ESD path.
+     - moderate
+     - No separate return pin was built; Ls returns to vss with the rest.
+       The split candidate carried a 200 fF clamp in the package map.
+     - The package map (tt). The datasheet's pin note keeps one vss.

@@ -10,7 +10,7 @@ from thetalin import frame, measure, search, twotone
 from thetalin.current_map import extracted_cells, map_point, netlist_label, publish
 
 
-def sweep(jobs, folder, extracted=False):
+def sweep(jobs, folder, extracted=False, package=False):
     cells, includes = twotone.CELL_FILES, twotone.INCLUDES
     if extracted:
         cells = extracted_cells(cells)
@@ -19,7 +19,7 @@ def sweep(jobs, folder, extracted=False):
     def one(task):
         code, pin = task
         where = Path(folder) / twotone.run_name(code, pin)
-        return task, map_point(where, 1.0, pin, cells, includes, code=code)
+        return task, map_point(where, 1.0, pin, cells, includes, code=code, package=package)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(pool.map(one, tasks))
@@ -33,12 +33,16 @@ def sweep(jobs, folder, extracted=False):
     return curve, netlist_label(cells)
 
 
-def report(curve, netlist="schematic"):
+def report(curve, netlist="schematic", package=False):
     best, best_iip3, _ = search.best_of_all({code: point for code, (_, point) in curve.items()})
     ends = {code: curve[code][1].iip3_dbm for code in (0, frame.CODES - 1)}
-    lines = ["IIP3 over the codes at tt", "=========================", "",
-             "Written by `python3 -m thetalin.code_sweep` (make code-sweep), outside CI. Plain ngspice "
+    title = "IIP3 over the codes at tt" + (" on the nominal package" if package else "")
+    lines = [title, "=" * len(title), "",
+             f"Written by `python3 -m thetalin.code_sweep{' --package' if package else ''}` "
+             f"(make {'package-search' if package else 'code-sweep'}), outside CI. Plain ngspice "
              f"at tt, 1.8 V, 27 C, {netlist}, with the estimated wire loads of the blocks not drawn, "
+             + ("on the nominal package model (benches/package.spice: 1 nH of vdd and 0.2 nH of vss "
+                "lead, 150 fF of pad and 0.5 nH of lead at rf_in), " if package else "") +
              "-35 and -30 dBm per tone, worse sideband. A code is valid where the IM3 slopes of "
              "both sidebands lie within 2.5 to 3.5. The core current is the mean under the "
              "-30 dBm tones.", "",
@@ -81,13 +85,15 @@ def main(argv=None):
     parser.add_argument("--extracted", action="store_true",
                         help="simulate the drawn blocks from build/extracted")
     parser.add_argument("--output", help="write the report here as well")
+    parser.add_argument("--package", action="store_true", help="on the nominal package model")
     parser.add_argument("--signoff-codes", type=int, nargs="+",
                         help="only these codes, on the sign-off netlist and corner, as figures")
     args = parser.parse_args(argv)
     if args.signoff_codes:
         signoff_ends(args.signoff_codes, args.jobs)
         return 0
-    publish(report(*sweep(args.jobs, args.folder, args.extracted)), args.output)
+    curve, netlist = sweep(args.jobs, args.folder, args.extracted, args.package)
+    publish(report(curve, netlist, args.package), args.output)
     return 0
 
 

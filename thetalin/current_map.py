@@ -64,13 +64,13 @@ def candidate_files(folder):
     return cells, list(extra.values()) + includes
 
 
-def map_point(folder, scale, pin_dbm, cells, includes, code=MAP_CODE, ngspice="ngspice"):
+def map_point(folder, scale, pin_dbm, cells, includes, code=MAP_CODE, ngspice="ngspice", package=False):
     """Core current and tone levels of one plain two-tone run at tt."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = twotone.two_tone_deck(
         code, pin_dbm, twotone.PLAIN_VDD, sel=frame.SEL_OFF, includes=includes,
-        iref_a=twotone.IREF_A * scale, cell_files=cells, probes=(CORE_PROBE,))
+        iref_a=twotone.IREF_A * scale, cell_files=cells, probes=(CORE_PROBE,), package=package)
     (folder / twotone.DECK_NAME).write_text(deck)
     twotone.write_spiceinit(folder)
     output = folder / twotone.OUTPUT_NAME

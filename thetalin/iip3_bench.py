@@ -27,10 +27,11 @@ class SimulatedTester(search.Instrument):
     ngspice two-tone run. A real bench would drive the serial pins instead.
     """
 
-    def __init__(self, folder, build_dir=None, temperature=None):
+    def __init__(self, folder, build_dir=None, temperature=None, package=False):
         self.folder = Path(folder)
         self.build_dir = build_dir
         self.temperature = temperature
+        self.package = package
         self.operations = [register_sim.Reset()]
         self.forced = False
         self.outputs = register_sim.run(self.operations, build_dir)[-1]
@@ -75,7 +76,8 @@ class SimulatedTester(search.Instrument):
         def run(job):
             code, sel, pin_dbm, temperature = job
             folder = self.folder / twotone.run_name(code, pin_dbm, temperature)
-            result = twotone.run_two_tone(code, pin_dbm, folder=folder, sel=sel, temperature=temperature)
+            result = twotone.run_two_tone(code, pin_dbm, folder=folder, sel=sel, temperature=temperature,
+                                          package=self.package)
             levels = levels_of(result.waveform)
             where = "" if temperature is None else f" at {temperature:g} C"
             print(f"code {code:2d} at {pin_dbm:g} dBm{where}: fund {max(levels.fund_dbm):.2f} dBm, "
@@ -171,8 +173,22 @@ def corner_temperature():
         raise search.SearchError(f"SIGNOFF_TEMP is not a number: {value!r}") from None
 
 
-def reset_tester(folder, temperature=None):
-    tester = SimulatedTester(folder, temperature=temperature)
+def package_asked(flag):
+    """The nominal package model, from --package or from signoff's parameter package=1."""
+    value = os.environ.get("SIGNOFF_PACKAGE")
+    if value is None:
+        return flag
+    try:
+        number = float(value)
+    except ValueError:
+        number = None
+    if number not in (0.0, 1.0):
+        raise search.SearchError(f"SIGNOFF_PACKAGE is {value!r}, not 0 or 1")
+    return flag or number == 1.0
+
+
+def reset_tester(folder, temperature=None, package=False):
+    tester = SimulatedTester(folder, temperature=temperature, package=package)
     if tester.outputs.trim != 16 or tester.selected() != frame.SEL_OFF:
         raise search.SearchError(f"register after reset holds {tester.outputs}, not code 16 with sel 0")
     return tester
@@ -184,11 +200,16 @@ def main(argv=None):
     parser.add_argument("--table", action="store_true", help="print the search as a table")
     parser.add_argument("--held", action="store_true",
                         help="also trim at 27 C and hold that code at -20 and 85 C")
+    parser.add_argument("--package", action="store_true",
+                        help="run on the nominal package model (also signoff's parameter package=1)")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/trim")
     folder.mkdir(parents=True, exist_ok=True)
-    tester = reset_tester(folder)
+    package = package_asked(args.package)
+    if package:
+        print("on the nominal package model")
+    tester = reset_tester(folder, package=package)
     result = search.trim(tester)
     power = supply_power_mw(tester, result.code, PINS_DBM[0])
 
@@ -214,7 +235,7 @@ def main(argv=None):
         if corner_temperature() == TESTER_TEMPERATURE_C:
             held_tester, held_result = tester, result
         else:
-            held_tester = reset_tester(folder / "held", temperature=TESTER_TEMPERATURE_C)
+            held_tester = reset_tester(folder / "held", temperature=TESTER_TEMPERATURE_C, package=package)
             held_result = search.trim(held_tester)
             print(f"code trimmed at {TESTER_TEMPERATURE_C} C: {held_result.code}, "
                   f"codes measured in turn: {', '.join(str(code) for code in held_result.codes)}")

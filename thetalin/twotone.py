@@ -32,6 +32,9 @@ INCLUDES = [
 # Extracted netlists of the drawn blocks, written by make extracted
 EXTRACTED = ROOT / "build" / "extracted"
 
+# Nominal package between the die and the board, for the runs that ask for it
+PACKAGE_MODEL = ROOT / "benches" / "package.spice"
+
 # Bench load on rf_out, the mixer switch input
 LOAD_INCLUDES = [ROOT / "benches" / "mixer_load.spice"]
 LOAD_LINES = ["XMIX rf_out 0 mixer_load"]
@@ -113,7 +116,12 @@ def signoff_setup():
 
 def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=frame.SEL_OFF,
                   includes=None, load_includes=None, load_lines=None, output=OUTPUT_NAME,
-                  temperature=None, iref_a=IREF_A, cell_files=None, probes=(), klu=False):
+                  temperature=None, iref_a=IREF_A, cell_files=None, probes=(), klu=False, package=False):
+    """A two-tone deck; with package, the nominal package model sits between the die and the board.
+
+    The die's vss is then node 0, so the register levels, the mixer load and
+    v(rf_out) stay on the die's ground, and the board's ground is node board.
+    """
     includes = INCLUDES if includes is None else includes
     cell_files = CELL_FILES if cell_files is None else cell_files
     load_includes = LOAD_INCLUDES if load_includes is None else load_includes
@@ -137,6 +145,8 @@ def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=frame.SEL_O
         lines.append(f".temp {temperature:g}")
     for path in list(includes) + list(load_includes):
         lines.append(f".include {Path(path).resolve()}")
+    if package:
+        lines.append(f".include {PACKAGE_MODEL.resolve()}")
     lines.append("")
 
     # Device under test
@@ -145,7 +155,11 @@ def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=frame.SEL_O
     lines.append("")
 
     # Supply, reference and register outputs
-    lines.append(f"VDD vdd 0 DC {vdd:g}")
+    if package:
+        lines.append(f"VDD vdd_board board DC {vdd:g}")
+        lines.append("XPKG ant rf_in vdd_board vdd 0 board package")
+    else:
+        lines.append(f"VDD vdd 0 DC {vdd:g}")
     lines.append(f"IREF 0 iref DC {iref_a:g}")
     for pin, level in levels.items():
         lines.append(f"V{pin.upper()} {pin} 0 DC {vdd * level:g}")
@@ -156,9 +170,9 @@ def two_tone_deck(code, pin_dbm, vdd, header=None, netlist=None, sel=frame.SEL_O
     lines.append("")
 
     # Two tones from a 50 ohm source
-    lines.append(f"VTONE1 tone1 0 DC 0 SIN(0 {emf:.9g} {low_hz:.9g})")
+    lines.append(f"VTONE1 tone1 {'board' if package else '0'} DC 0 SIN(0 {emf:.9g} {low_hz:.9g})")
     lines.append(f"VTONE2 tone2 tone1 DC 0 SIN(0 {emf:.9g} {high_hz:.9g})")
-    lines.append(f"RSOURCE tone2 rf_in {SOURCE_OHMS:g}")
+    lines.append(f"RSOURCE tone2 {'ant' if package else 'rf_in'} {SOURCE_OHMS:g}")
     lines.append("")
 
     # IM3 sits 60 to 80 dB under the tones, and the default reltol moves it
@@ -215,7 +229,7 @@ def write_spiceinit(folder):
 
 
 def run_two_tone(code, pin_dbm, folder=None, sel=frame.SEL_OFF, ngspice="ngspice",
-                 temperature=None):
+                 temperature=None, package=False):
     """Run one two-tone transient and return the rf_out waveform and mean supply current."""
     if folder is None:
         base = os.environ.get("SIGNOFF_DIR")
@@ -231,7 +245,7 @@ def run_two_tone(code, pin_dbm, folder=None, sel=frame.SEL_OFF, ngspice="ngspice
     # A plain run takes the drawn blocks from their extracted netlists.
     cells = extracted_cells(CELL_FILES) if netlist is None else None
     deck = two_tone_deck(code, pin_dbm, vdd, header, netlist, sel, temperature=temperature, cell_files=cells,
-                         klu=True)
+                         klu=True, package=package)
     return execute(folder, deck, ngspice=ngspice)
 
 

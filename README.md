@@ -57,6 +57,10 @@ Every figure below comes from `signoff run signoff/thetalin.toml`, the run that 
 | Peak at rf_out for -10 dBm, lg high, worst code (V) | 0.210 | 0.234 (ss) | at most 0.25 (project row) | onetone |
 | High gain lost against the design before the low-gain mode, worst code (dB) | 0.071 | 0.104 (ss, 85 C) | at most 0.5 (project row) | modecost |
 | lg toggled at code 16: gain within 0.5 dB of the new mode's (us) / core current moved (%) | 0.11 / -0.31 | | at most 1 / within 1, at tt (project rows) | modechange |
+| Gain with the nominal package, antenna's EMF to rf_out, codes 0, 16 and 31 (dB) | 13.06 | 11.82 (ss, 85 C) | at least 10 (project row) | ac |
+| Noise figure with the nominal package, codes 0, 16 and 31 (dB) | 2.97 | 3.99 (ss, 85 C) | at most 4.5 (project row) | ac |
+| S11 with the nominal package, at the antenna's end of the lead (dB) | -14.8 | -13.5 (ss, -20 C) | at most -7 (project row) | ac |
+| Stability with the package, vss leads 0 to 0.4 nH by vdd leads 0.5 and 1.5 nH, codes 0, 16 and 31, both modes, mu | 1.036 | 1.030 (ss, 85 C) | at least 1 (project row) | stab |
 
 The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 32 to 41 s on the transistors and 12 to 19 s on the model (model bench, signoff run in CI, wall time with many other runs beside it), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.29 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+4.89 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+4.94 dBm, also outside) and has its best valid code at 16 (+4.61 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner, with 1.39 dB at ss_cold, a margin under the simulation's own accuracy.
 
@@ -72,7 +76,7 @@ The code sweep at tt on the extracted blocks (`make code-sweep`, doc/maps/code_s
 | `lna_gainstep` | `spice/lna_gainstep.spice`, `layout/lna_gainstep.tcl` | Low-gain shunt, nfet_01v8 34/0.15 um in 8 fingers from the tap of Cout to vss, its gate behind 14.7 kohm, a 7:3 divider of res_high_po bars that holds the tap near 0.5 V with lg low, and a driver from lg, whose first stage is a NOR with sleep | 18.8 by 16.6 um |
 | `lna_testmux` | `spice/lna_testmux.spice` | Two transmission gates, vb through 14.9 kohm of res_high_po | no |
 | `ind_q10` | `spice/ind_q10.spice` | Lumped inductor of Q 10 at 2.44 GHz, used for Lg (6.8 nH), Ls (0.75 nH) and Ld (5.4 nH) | no |
-| `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout as two 2.5 pF halves around the shunt's tap, RB (9.5 kohm), the 10 pF cascode gate bypass and the replica gate bypass (kit devices) | no |
+| `thetalin` | `spice/thetalin.spice` | Analog top level with Cin, Cout as two 2.5 pF halves around the shunt's tap, RB (9.5 kohm), the 10 pF cascode gate bypass, the replica gate bypass and the supply decoupling, 10.8 pF beside 79 pF through 2 ohm (kit devices) | no |
 | `thetalin_serial` | `rtl/thetalin_serial.sv`, `flow/` | Three-wire register, 8-bit frame, taken through the stock OpenROAD flow on sky130hd (21 flops, 60 by 60 um) with cell and clock-tree settings for low leakage | by the flow |
 | core model | `model/volterra_fet.va`, `thetalin/core_model.py` | One device's drain current as its expansion in vgs, vds and vbs about the bias point, with its capacitances and drain noise; M1 and the cascode are one instance each | no |
 
@@ -93,7 +97,7 @@ For the transient runs the Python benches (iip3, chip, wakeup, onetone, modechan
 | te | in | Test enable, gates the multiplexer |
 | en | in | Amplifier enable, low for power-down; the register keeps its contents |
 | lg | in | Low gain, high for the low-gain mode (shunt on the tap of Cout) |
-| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd, vss | supply | 1.62 to 1.98 V; vss is the one ground, for the RF return, the bias and the logic |
 
 ## Serial register
 
@@ -114,6 +118,10 @@ With en low the DAC opens the path from iref with an nfet in series with its ref
 ## Low-gain mode
 
 With lg high an nfet shunt of 34/0.15 um (`lna_gainstep`) ties the tap between the two 2.5 pF halves of Cout to vss, so a -10 dBm wanted signal stays under 0.25 V peak at the mixer input. M1's bias and the input network do not change, so the trimmed code holds. With lg low a divider from the driver holds the tap near 0.5 V, above the shunt's gate by more than the high-gain swing, because with the tap at 0 V the off shunt conducted on that swing and pulled the held IM3 slope at 85 C under 2.5. Ld went from 5.6 to 5.4 nH to give back the gain that the shunt's off capacitance took. The ac and stab decks run every code in both modes, the onetone deck (`benches/onetone.sp`) reads the compression and the peak at rf_out for a -10 dBm tone, the modechange deck (`benches/modechange.sp`) toggles lg at tt, and the modecost deck (`benches/modecost.sp`) sets the high gain beside that of the design before the mode (`spice/candidates/gainstep_none`). The comparison with current steering in the cascode is in `doc/maps/gainstep_candidates.rst`, and `doc/notes/gain-step.rst` tells how the shunt came to its form.
+
+## Package
+
+An SoC puts a lead in series with every pin. `benches/package.spice` models the nominal package between the die and the board: 1 nH and 0.1 ohm of vdd lead, 0.2 nH and 0.05 ohm of vss lead, and at rf_in 150 fF of pad to the die's vss and 0.5 nH of lead. The die carries its own supply decoupling beside Ld's supply end: 10.8 pF of MIM capacitor that holds Ld's end at ground at 2.44 GHz, and 79 pF through 2 ohm of res_generic_po that damps the leads' resonance with it (45,000 um2 of capacitor). Ls returns to vss with everything else; a separate RF return pin lost stability over the lead grid (`make package-map`, `doc/maps/package.rst`, and `doc/notes/package.rst`). The ac deck runs codes 0, 16 and 31 in high gain with the nominal package inside its loop, and the stab deck the same codes in both modes over vss leads of 0, 0.2 and 0.4 nH by vdd leads of 0.5 and 1.5 nH; both decks keep the die's vss at node 0 and put the antenna and the supply behind the leads. At code 16, tt, with 1 nH of vdd lead, mu holds up to 0.7 nH of vss lead (package map). On the package the production search writes code 16 at tt (4.92 dBm, slopes 3.41 / 3.10), the best valid code of a package code sweep, and code 18 at ff_hot (2.90 dBm, 2.61 / 2.67), against 17 on the bare die (`make package-search`, `doc/maps/package_search.rst`). The planted fault leaves out the damping resistor, and the package stability row catches it (mu -1.63 at tt).
 
 ## Production trim
 
@@ -145,10 +153,12 @@ make map-design_extracted   # IIP3 against core current, reference current scale
 make maps                   # the same for the design and each candidate in spice/candidates, schematic
 make code-sweep             # two-tone IIP3 at all 32 codes, tt
 make mode-candidates        # the low-gain arrangements side by side at tt, with their current maps
+make package-map            # the RF return and the decoupling over the package's lead grid, tt
+make package-search         # the production search on the package model at tt and ff_hot, and a package code sweep at tt
 make datasheet              # curves at tt and the model's 32-code sweep, then the datasheet plots
 make flow-bench             # the register through the stock OpenROAD flow, as the flow bench runs it
 ```
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet, with the plots of `doc/plots/datasheet_plots.py`. `doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/crossings.rst` gives the one-off runs at the corners where the specification's ranges cross (configuration `crossings/thetalin_crossings.toml`, outside CI). `doc/maps/` holds the current maps, the code sweep and the comparison of the low-gain arrangements. `doc/notes/` holds a short note for each design failure met, with its cause and fix, and `doc/images/` the pictures of the drawn blocks (`doc/plots/layout_png.py`).
+`doc/datasheet.rst` is the datasheet, with the plots of `doc/plots/datasheet_plots.py`. `doc/design_review.rst` keeps the cases found in the plan and the run that covers each. `doc/crossings.rst` gives the one-off runs at the corners where the specification's ranges cross (configuration `crossings/thetalin_crossings.toml`, outside CI). `doc/maps/` holds the current maps, the code sweeps, the comparison of the low-gain arrangements, the package map and the search on the package model. `doc/notes/` holds a short note for each design failure met, with its cause and fix, and `doc/images/` the pictures of the drawn blocks (`doc/plots/layout_png.py`).
