@@ -92,3 +92,11 @@ against 1603 s for the two benches apart.
      - 295
    * - stab
      - 234
+
+The package rows added three ac and noise runs at each of the ac deck's
+temperatures and 36 sp runs at each of the stab deck's, and the planted
+fault with the damping resistor left out reruns the stab deck at the three
+corners. The stab deck at tt, 27 C took 23.5 s of CPU with the package grid
+and 14.5 s without it (standalone ngspice on the sign-off deck). The next
+clean run of `.ci/run` took 21 min 46 s and 136.4 CPU-minutes (7880 s
+user, 306 s system), with every configuration ending SIGNOFF PASS.

@@ -57,7 +57,10 @@ bench), mu 1.0353, 1.0298 and 1.0408 at tt, ss_cold 85 C and ff_hot 85 C
 (stab bench), and the test-pin sigma 3.364% at tt (testpin bench, 20
 samples). The decoupling sits across an ideal supply there, and it is last
 in the top level's netlist, so the mismatch draws of every device above it
-are unchanged.
+are unchanged. The IIP3 peak was remapped on the bare die after the change:
+`make code-sweep` and `make map-design_extracted` wrote their reports
+unchanged (best valid code 16 at +4.61 dBm, slopes 3.42 / 3.21; one maximum
+over the reference scales).
 
 With the decoupling's damping resistor left out (the planted fault), mu
 with the package fell to -1.63 at tt (stab bench).
