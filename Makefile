@@ -12,7 +12,7 @@ BUILD := build/rtl
 all: rtl layout trim
 
 # Python environment from requirements.txt, rebuilt when that file is newer.
-# Every Python step runs in it, and its bin folder leads the path so that the
+# Every Python step runs in it, and its bin folder comes first in the path so that the
 # sign-off benches' python3 is this one too.
 VENV := .venv
 VENV_READY := $(VENV)/installed-requirements.txt
@@ -120,7 +120,7 @@ code-sweep: extracted $(VENV_READY)
 	mkdir -p doc/maps
 	$(PYTHON) -m thetalin.code_sweep --extracted --output doc/maps/code_sweep_tt.rst
 
-# the RF return and the decoupling against the package's leads, and the
+# the RF return and the decoupling against the package's inductances, and the
 # production search on the package model beside the bare die's; outside CI
 package-map: extracted $(VENV_READY)
 	mkdir -p doc/maps

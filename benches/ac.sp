@@ -8,7 +8,7 @@
 VDD vdd_board board {vdd}
 IREF vdd_board iref 20u
 
-* the package between the die and the board, set to the bare die (leads and
+* the package between the die and the board, set to the bare die (inductances and
 * pad near zero) until the package runs below. The die's vss is node 0, so
 * the register levels, the mixer and the output are on it, and the antenna
 * and the supply are on the board's ground, node board.

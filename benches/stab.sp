@@ -1,5 +1,5 @@
 * thetalin stab: Edwards-Sinsky mu from the antenna port to the mixer input, every trim code, in both gain modes,
-* and at codes 0, 16 and 31 over a grid of the package's leads
+* and at codes 0, 16 and 31 over a grid of the package's inductances
 
 .param code=0
 .include $ROOT/benches/top.inc
@@ -8,7 +8,7 @@
 VDD vdd_board board {vdd}
 IREF vdd_board iref 20u
 
-* the package between the die and the board, set to the bare die (leads and
+* the package between the die and the board, set to the bare die (inductances and
 * pad near zero) until the package runs below. The die's vss is node 0, so
 * the register levels, the mixer and the output are on it, and the antenna
 * and the supply are on the board's ground, node board.
@@ -80,8 +80,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter rlgh = 1e12
   alter rlgl = 1
 
-  * the package at codes 0, 16 and 31: nominal pad and rf_in lead, vss leads
-  * of 0, 0.2 and 0.4 nH and vdd leads of 0.5 and 1.5 nH, both gain modes
+  * the package at codes 0, 16 and 31: nominal pad and rf_in inductance, vss inductances
+  * of 0, 0.2 and 0.4 nH and vdd inductances of 0.5 and 1.5 nH, both gain modes
   set package_run = 0
   if $k = 0
     set package_run = 1
@@ -111,7 +111,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
           let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - delta*conj(S_1_1)) + mag(S_1_2*S_2_1))
           let mumin = vecmin(mu)
           set mu_value = "$&mumin"
-          echo "code $k package vss lead $lvss vdd lead $lvdd lg $mode: mu $mu_value"
+          echo "code $k package vss inductance $lvss vdd inductance $lvdd lg $mode: mu $mu_value"
           if $mu_value < $package_mu
             set package_mu = $mu_value
           end

@@ -311,7 +311,7 @@ in high gain, and the block's on-resistance row catches it.
 Package
 -------
 
-An SoC bumps or bonds the die, and every pin then has a lead in series. The
+An SoC bumps or bonds the die, and every pin then has package inductance in series. The
 part is specified bare, and also with this nominal package between its pins
 and the board (benches/package.spice):
 
@@ -320,7 +320,7 @@ and the board (benches/package.spice):
    :widths: 20 80
 
    * - Pin
-     - Lead assumed
+     - Inductance assumed
    * - vdd
      - 1 nH with 0.1 ohm
    * - vss
@@ -336,20 +336,20 @@ and the board (benches/package.spice):
 The die carries its own supply decoupling beside Ld's supply end, from vdd
 to vss: 10.8 pF of MIM capacitor (six 30 by 30 um units), which holds Ld's
 end at ground at 2.44 GHz, and 79 pF (44 units) through 2 ohm of
-res_generic_po, which damps the leads' resonance with the decoupling. The
+res_generic_po, which damps the package inductance's resonance with the decoupling. The
 50 units hold 45,000 um2 of capacitor before the spacing between them.
 
 There is one ground pin, vss. It returns Ls and with it the core's RF
 current, the bias (replica, copy, DAC and the bypasses of top and vb), the
 decoupling, the mixer that the SoC places on the die's vss, and the
 register. A separate RF return pin for Ls was simulated and lost stability
-over the lead grid (the package map in doc/maps, `make package-map`).
+over the inductance grid (the package map in doc/maps, `make package-map`).
 
-mu stays at least 1 from 0.1 to 20 GHz with vss leads of 0, 0.2 and 0.4 nH
-and vdd leads of 0.5 and 1.5 nH at codes 0, 16 and 31 in both gain modes, at
+mu stays at least 1 from 0.1 to 20 GHz with vss inductances of 0, 0.2 and 0.4 nH
+and vdd inductances of 0.5 and 1.5 nH at codes 0, 16 and 31 in both gain modes, at
 every corner and temperature (stab bench). At code 16, tt, with 1 nH of vdd
-lead, mu holds up to 0.7 nH of vss lead, and falls under 1 at 0.8 nH with lg
-high and at 1 nH with lg low (the package map). The largest vss lead is
+inductance, mu holds up to 0.7 nH of vss inductance, and falls under 1 at 0.8 nH with lg
+high and at 1 nH with lg low (the package map). The largest vss inductance is
 therefore 0.7 nH.
 
 .. list-table::
@@ -374,13 +374,13 @@ therefore 0.7 nH.
      - 3.58
      - at most 4.5
      - ac bench
-   * - S11 at the antenna's end of the lead, 2.40 to 2.48 GHz (dB), worst over -20, 27 and 85 C
+   * - S11 at the antenna's end of the rf_in inductance, 2.40 to 2.48 GHz (dB), worst over -20, 27 and 85 C
      - -14.1
      - -13.5
      - -14.9
      - at most -7
      - ac bench
-   * - mu, 0.1 to 20 GHz, over the lead grid and both gain modes, least over -20, 27 and 85 C
+   * - mu, 0.1 to 20 GHz, over the inductance grid and both gain modes, least over -20, 27 and 85 C
      - 1.035
      - 1.030
      - 1.041

@@ -11,7 +11,7 @@ low-gain mode. R28 came from a two-tone run
 made apart from the project's measurement code, which agreed with the iip3
 bench on the IM3 levels but not on the rule that judged them, and R30 and
 R31 from a reading of the signed-off design's reports. R39 to R44 are the
-cases of the part as an SoC mounts it, with the leads of its package. Status
+cases of the part as an SoC mounts it, with the inductances of its package. Status
 is as of the drawn core, replica, DAC and gain step, simulated from their
 extracted netlists.
 
@@ -334,15 +334,15 @@ extracted netlists.
        moves by about 1.5 dB between -20 and 85 C.
      - pytest cases of the held rule (tests/python/test_iip3_held.py).
    * - R39
-     - Ground and supply leads make the LNA unstable or cost its gain: a
-       ground lead closes a loop from the output to the input, a supply
-       lead without decoupling leaves Ld's top off ground, and decoupling
-       resonates with the leads below the band.
+     - Ground and supply inductances of the package make the LNA unstable or cost its gain: a
+       ground inductance closes a loop from the output to the input, a supply
+       inductance without decoupling leaves Ld's top off ground, and decoupling
+       resonates with the package inductance below the band.
      - serious
      - A package model (benches/package.spice) between the die and the
        board. Supply decoupling on the die from vdd to vss beside Ld: 10.8 pF
        that holds Ld's end at 2.44 GHz, and 79 pF through 2 ohm of
-       res_generic_po that damps the resonance with the leads. Rows for gain,
+       res_generic_po that damps the resonance with the package inductance. Rows for gain,
        NF, S11 and mu with the package.
      - package_gain, package_nf and package_s11 rows at codes 0, 16 and 31,
        every corner and temperature: least gain 11.82 dB (ss_cold, 85 C),
@@ -352,12 +352,12 @@ extracted netlists.
        (`make package-map`, tt).
    * - R40
      - Runs without the pad are no evidence of stability: the die's vss
-       bounces at the leads' resonance with the decoupling, and the pad
+       bounces at the package inductance's resonance with the decoupling, and the pad
        carries the bounce into rf_in.
      - serious
      - The package model carries the 150 fF pad from rf_in to the die's vss
        in every package run, and the decoupling and the return were chosen
-       on it over the whole lead grid.
+       on it over the whole inductance grid.
      - The package map (tt): with the damping resistor at 0.5 or 1 ohm mu
        fell under 1 at 14 and 6 of the 36 grid points, at 1.5 to 3 ohm at
        none. The planted fault (damping resistor left out) gave mu -1.63 at
@@ -370,7 +370,7 @@ extracted netlists.
      - The grounds are not split. The package map's split return
        (spice/candidates/package_return, with the replica and bypasses
        Kelvin-returned to vss_rf) lost mu at 24 of 36 grid points, and at 11
-       with no lead on vss_rf, while one ground with the decoupling held
+       with no inductance on vss_rf, while one ground with the decoupling held
        every point. The replica and the core share vss.
      - The package map (tt). No offset runs, since no second ground pin
        exists.

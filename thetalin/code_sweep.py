@@ -42,7 +42,7 @@ def report(curve, netlist="schematic", package=False):
              f"(make {'package-search' if package else 'code-sweep'}), outside CI. Plain ngspice "
              f"at tt, 1.8 V, 27 C, {netlist}, with the estimated wire loads of the blocks not drawn, "
              + ("on the nominal package model (benches/package.spice: 1 nH of vdd and 0.2 nH of vss "
-                "lead, 150 fF of pad and 0.5 nH of lead at rf_in), " if package else "") +
+                "inductance, 150 fF of pad and 0.5 nH of inductance at rf_in), " if package else "") +
              "-35 and -30 dBm per tone, worse sideband. A code is valid where the IM3 slopes of "
              "both sidebands lie within 2.5 to 3.5. The core current is the mean under the "
              "-30 dBm tones.", "",

@@ -1,9 +1,9 @@
-"""The RF return and the supply decoupling against the package's leads, at tt.
+"""The RF return and the supply decoupling against the package's inductances, at tt.
 
 Two arrangements, each with the design's decoupling: one ground (the design),
 and Ls on its own return pin vss_rf (spice/candidates/package_return). For each,
-mu over the lead grid of the package stability row, gain at the nominal package,
-and mu against the vss lead past the point where it falls under 1. For the
+mu over the inductance grid of the package stability row, gain at the nominal package,
+and mu against the vss inductance past the point where it falls under 1. For the
 design, mu against the damping resistor, and at the nominal package its gain.
 """
 
@@ -27,8 +27,8 @@ DAMPING_OHMS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 6.0)
 NOMINAL = {"lvdd": 1.0, "lvss": 0.2}
 CANDIDATES = {
     "design": "one ground, the supply decoupling alone",
-    "package_return": "Ls, the replica and the bypasses of top and vb on vss_rf, its lead as vss's; 200 fF clamp",
-    "package_return_ideal": "the same, vss_rf on the board's ground with no lead",
+    "package_return": "Ls, the replica and the bypasses of top and vb on vss_rf, its inductance as vss's; 200 fF clamp",
+    "package_return_ideal": "the same, vss_rf on the board's ground with no inductance",
 }
 DAMPING_LINE = "XRDEC ndec vss sky130_fd_pr__res_generic_po w=24 l=1"
 POLY_OHMS_PER_SQUARE = 48
@@ -36,7 +36,7 @@ ROW = re.compile(r"^(mu|gain) (\S+) (\d+) (\d) (\S+) (\S+): (\S+)$", re.M)
 
 
 def henries(nanohenries):
-    """A lead in henries; a lead of zero is 1 fH, since ngspice takes no zero inductor."""
+    """An inductance in henries; one of zero is 1 fH, since ngspice takes no zero inductor."""
     return max(nanohenries, 1e-6) * 1e-9
 
 
@@ -69,8 +69,8 @@ def die_lines(title, candidate, cells, includes, code, lvss_nh, lvdd_nh):
               "RVEN ven 0 1k", "RIEN ien 0 1k", "VLG lg 0 0"]
     ground = "0"
     if candidate != "design":
-        lead = henries(0 if candidate == "package_return_ideal" else lvss_nh)
-        lines += [f"LRET vss_rf nret {lead:g}", "RRET nret board 0.05"]
+        inductance = henries(0 if candidate == "package_return_ideal" else lvss_nh)
+        lines += [f"LRET vss_rf nret {inductance:g}", "RRET nret board 0.05"]
         ground = "0 vss_rf"
     lines += [f"XDUT rf_in rf_out iref atest trim0 trim1 trim2 trim3 trim4 ven ien vdd lg vdd {ground} thetalin",
               "XMIX rf_out 0 mixer_load"]
@@ -78,7 +78,7 @@ def die_lines(title, candidate, cells, includes, code, lvss_nh, lvdd_nh):
 
 
 def deck(candidate, cells, includes, points):
-    """One deck: for each (tag, code, lg, vss lead, vdd lead) an sp run, as the stab deck reads mu."""
+    """One deck: for each (tag, code, lg, vss inductance, vdd inductance) an sp run, as the stab deck reads mu."""
     lines = die_lines("package map", candidate, cells, includes, 0, NOMINAL["lvss"], NOMINAL["lvdd"])
     lines += ["VP1 ant board dc 0 ac 1 portnum 1 z0 50", "VP2 rf_out 0 dc 0 ac 0 portnum 2 z0 50",
               ".option klu", ".control", "set num_threads=1"]
@@ -159,8 +159,8 @@ def worst(figures, tag):
     return value, key
 
 
-def largest_lead(figures, lg):
-    """Largest swept vss lead up to which mu holds at every step, and the first that fails."""
+def largest_inductance(figures, lg):
+    """Largest swept vss inductance up to which mu holds at every step, and the first that fails."""
     held, failed = None, None
     for lvss in SWEEP_VSS_NH:
         if figures[("mu", "sweep", SWEEP_CODE, lg, lvss, NOMINAL["lvdd"])] >= 1:
@@ -176,37 +176,37 @@ def report(results, damping):
              "", "Written by `python3 -m thetalin.package_map` (make package-map), outside CI. Plain ngspice at tt, "
              "1.8 V, 27 C, with the drawn blocks extracted and the rest from schematic. The package model "
              "(benches/package.spice) sits between the die and the board: the antenna and the supply on the "
-             "board's ground, 150 fF of pad from rf_in to the die's vss, 0.5 nH of rf_in lead, 0.1 ohm in "
-             "the vdd lead and 0.05 ohm in each ground lead. Port 2 is rf_out against the die's vss with "
+             "board's ground, 150 fF of pad from rf_in to the die's vss, 0.5 nH of rf_in inductance, 0.1 ohm in "
+             "the vdd inductance and 0.05 ohm in each ground inductance. Port 2 is rf_out against the die's vss with "
              "the mixer load on it. mu is the Edwards-Sinsky figure's least value from 0.1 to 20 GHz. The "
-             "split candidate's vss_rf lead equals the vss lead, or is zero where named.", "",
-             "Lead grid", "---------", "",
-             f"mu at codes {', '.join(map(str, CODES))} in both gain modes, vss leads of "
-             f"{', '.join(f'{lead:g}' for lead in VSS_GRID_NH)} nH and vdd leads of "
-             f"{', '.join(f'{lead:g}' for lead in VDD_GRID_NH)} nH. Gain is from the source EMF to rf_out at "
+             "split candidate's vss_rf inductance equals the vss inductance, or is zero where named.", "",
+             "Inductance grid", "---------------", "",
+             f"mu at codes {', '.join(map(str, CODES))} in both gain modes, vss inductances of "
+             f"{', '.join(f'{value:g}' for value in VSS_GRID_NH)} nH and vdd inductances of "
+             f"{', '.join(f'{value:g}' for value in VDD_GRID_NH)} nH. Gain is from the source EMF to rf_out at "
              f"2.44 GHz, code {SWEEP_CODE}, high gain, with the nominal package ({NOMINAL['lvss']:g} nH of vss and "
-             f"{NOMINAL['lvdd']:g} nH of vdd lead).", "",
+             f"{NOMINAL['lvdd']:g} nH of vdd inductance).", "",
              ".. list-table::", "   :header-rows: 1", "",
-             "   * - Arrangement", "     - Worst mu over the grid (code, lg, vss / vdd lead in nH)",
+             "   * - Arrangement", "     - Worst mu over the grid (code, lg, vss / vdd inductance in nH)",
              "     - Grid points with mu under 1", "     - Gain, nominal package (dB)",
-             "     - Largest vss lead holding mu, high / low gain (nH)"]
+             "     - Largest vss inductance holding mu, high / low gain (nH)"]
     for name, figures in results.items():
         value, key = worst(figures, "grid")
         under = sum(1 for k, v in figures.items() if k[0] == "mu" and k[1] == "grid" and v < 1)
         total = sum(1 for k in figures if k[0] == "mu" and k[1] == "grid")
         gain = figures[("gain", "nominal", SWEEP_CODE, 0, NOMINAL["lvss"], NOMINAL["lvdd"])]
-        leads = []
+        holding = []
         for lg in (0, 1):
-            held, failed = largest_lead(figures, lg)
+            held, failed = largest_inductance(figures, lg)
             text = "none" if held is None else f"{held:g}"
-            leads.append(text + (f" (under 1 at {failed:g})" if failed is not None else
+            holding.append(text + (f" (under 1 at {failed:g})" if failed is not None else
                                  f" (held to {SWEEP_VSS_NH[-1]:g})"))
         lines += [f"   * - {name}: {CANDIDATES[name]}",
                   f"     - {value:.3f} ({key[2]}, {key[3]}, {key[4]:g} / {key[5]:g})",
-                  f"     - {under} of {total}", f"     - {gain:.2f}", "     - " + " / ".join(leads)]
-    lines += ["", "vss lead sweep", "--------------", "",
-              f"mu at code {SWEEP_CODE} with {NOMINAL['lvdd']:g} nH of vdd lead, high / low gain.", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - vss lead (nH)"]
+                  f"     - {under} of {total}", f"     - {gain:.2f}", "     - " + " / ".join(holding)]
+    lines += ["", "vss inductance sweep", "--------------------", "",
+              f"mu at code {SWEEP_CODE} with {NOMINAL['lvdd']:g} nH of vdd inductance, high / low gain.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - vss inductance (nH)"]
     lines += [f"     - {name}" for name in results]
     for lvss in SWEEP_VSS_NH:
         lines.append(f"   * - {lvss:g}")
@@ -215,9 +215,9 @@ def report(results, damping):
             lines.append("     - " + " / ".join(f"{value:.3f}" for value in pair))
     lines += ["", "Damping resistor", "----------------", "",
               "The design with its damping resistor redrawn (res_generic_po, 1 um long, width for the "
-              "value at 48 ohm per square), worst mu over the lead grid.", "",
+              "value at 48 ohm per square), worst mu over the inductance grid.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Damping (ohm)", "     - Worst mu (code, lg, "
-              "vss / vdd lead in nH)", "     - Grid points with mu under 1"]
+              "vss / vdd inductance in nH)", "     - Grid points with mu under 1"]
     for ohms, figures in damping.items():
         value, key = worst(figures, "grid")
         under = sum(1 for v in figures.values() if v < 1)

@@ -50,8 +50,8 @@ def report(searches, curve, netlist):
     lines = ["Production search on the package model", "=======================================", "",
              "Written by `python3 -m thetalin.package_search` (make package-search), outside CI. Each "
              "search is the iip3 bench under `signoff sim` at its corner, on the bare die and on the nominal "
-             "package model (benches/package.spice: 1 nH of vdd and 0.2 nH of vss lead, 150 fF of pad and "
-             "0.5 nH of lead at rf_in), with the drawn blocks extracted. The code sweep is "
+             "package model (benches/package.spice: 1 nH of vdd and 0.2 nH of vss inductance, 150 fF of pad and "
+             "0.5 nH of inductance at rf_in), with the drawn blocks extracted. The code sweep is "
              f"`python3 -m thetalin.code_sweep --extracted --package` at tt ({netlist}).", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Netlist", "     - Written code", "     - IM3 slopes, lower / upper",

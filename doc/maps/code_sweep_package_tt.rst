@@ -1,7 +1,7 @@
 IIP3 over the codes at tt on the nominal package
 ================================================
 
-Written by `python3 -m thetalin.code_sweep --package` (make package-search), outside CI. Plain ngspice at tt, 1.8 V, 27 C, extracted lna_core, lna_replica, lna_dac, lna_gainstep, schematic of the rest, with the estimated wire loads of the blocks not drawn, on the nominal package model (benches/package.spice: 1 nH of vdd and 0.2 nH of vss lead, 150 fF of pad and 0.5 nH of lead at rf_in), -35 and -30 dBm per tone, worse sideband. A code is valid where the IM3 slopes of both sidebands lie within 2.5 to 3.5. The core current is the mean under the -30 dBm tones.
+Written by `python3 -m thetalin.code_sweep --package` (make package-search), outside CI. Plain ngspice at tt, 1.8 V, 27 C, extracted lna_core, lna_replica, lna_dac, lna_gainstep, schematic of the rest, with the estimated wire loads of the blocks not drawn, on the nominal package model (benches/package.spice: 1 nH of vdd and 0.2 nH of vss inductance, 150 fF of pad and 0.5 nH of inductance at rf_in), -35 and -30 dBm per tone, worse sideband. A code is valid where the IM3 slopes of both sidebands lie within 2.5 to 3.5. The core current is the mean under the -30 dBm tones.
 
 .. list-table::
    :header-rows: 1

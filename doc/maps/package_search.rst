@@ -1,7 +1,7 @@
 Production search on the package model
 =======================================
 
-Written by `python3 -m thetalin.package_search` (make package-search), outside CI. Each search is the iip3 bench under `signoff sim` at its corner, on the bare die and on the nominal package model (benches/package.spice: 1 nH of vdd and 0.2 nH of vss lead, 150 fF of pad and 0.5 nH of lead at rf_in), with the drawn blocks extracted. The code sweep is `python3 -m thetalin.code_sweep --extracted --package` at tt (extracted lna_core, lna_replica, lna_dac, lna_gainstep, schematic of the rest).
+Written by `python3 -m thetalin.package_search` (make package-search), outside CI. Each search is the iip3 bench under `signoff sim` at its corner, on the bare die and on the nominal package model (benches/package.spice: 1 nH of vdd and 0.2 nH of vss inductance, 150 fF of pad and 0.5 nH of inductance at rf_in), with the drawn blocks extracted. The code sweep is `python3 -m thetalin.code_sweep --extracted --package` at tt (extracted lna_core, lna_replica, lna_dac, lna_gainstep, schematic of the rest).
 
 .. list-table::
    :header-rows: 1

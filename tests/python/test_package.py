@@ -83,18 +83,18 @@ def figures(values):
             for (lg, lvss), value in values.items()}
 
 
-def test_largest_lead_stops_at_the_first_failure():
-    values = {(0, lead): 1.03 for lead in package_map.SWEEP_VSS_NH}
+def test_largest_inductance_stops_at_the_first_failure():
+    values = {(0, value): 1.03 for value in package_map.SWEEP_VSS_NH}
     values[(0, 0.8)] = 0.7
     values[(0, 1.5)] = 1.02
-    assert package_map.largest_lead(figures(values), 0) == (0.7, 0.8)
+    assert package_map.largest_inductance(figures(values), 0) == (0.7, 0.8)
 
 
-def test_largest_lead_held_over_the_sweep_and_failed_at_once():
-    held = {(0, lead): 1.03 for lead in package_map.SWEEP_VSS_NH}
-    assert package_map.largest_lead(figures(held), 0) == (package_map.SWEEP_VSS_NH[-1], None)
-    failed = {(0, lead): 0.5 for lead in package_map.SWEEP_VSS_NH}
-    assert package_map.largest_lead(figures(failed), 0) == (None, 0.0)
+def test_largest_inductance_held_over_the_sweep_and_failed_at_once():
+    held = {(0, value): 1.03 for value in package_map.SWEEP_VSS_NH}
+    assert package_map.largest_inductance(figures(held), 0) == (package_map.SWEEP_VSS_NH[-1], None)
+    failed = {(0, value): 0.5 for value in package_map.SWEEP_VSS_NH}
+    assert package_map.largest_inductance(figures(failed), 0) == (None, 0.0)
 
 
 def test_zero_lead_is_a_femtohenry():

@@ -38,13 +38,15 @@ XMUX vb icopy atest ven ien vdd vss lna_testmux
 * estimated wire loads of the block not drawn
 XWMUX vb icopy atest vss lna_testmux_wires
 
-* supply decoupling beside Ld's supply end, against the package's leads; last
+* supply decoupling beside Ld's supply end, against the package's inductance; last
 * in the netlist, so the mismatch draws of the devices above stay as they were
 * 10.8 pF (six 30 by 30 um units) is -j6 ohm at 2.44 GHz against Ld's 83 ohm
 XCDEC1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-* 79 pF through 2 ohm damps the leads' resonance with the decoupling,
-* 0.6 to 2 GHz for 0.5 to 1.9 nH of vdd and vss lead; 48 ohm per square poly, 1/24 square
+* 79 pF through 2 ohm damps the resonance of the decoupling with 0.5 to 1.9 nH of
+* package inductance (0.4 to 0.8 GHz); 1.5 to 3 ohm held mu over the package
+* stability row's grid at tt, 1 and 4 ohm did not
 XCDEC2 vdd ndec sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
+* 48 ohm per square poly, 1/24 of a square
 XRDEC ndec vss sky130_fd_pr__res_generic_po w=24 l=1
 
 * clamp between the grounds for ESD, anti-parallel diodes carried as their capacitance

@@ -59,8 +59,8 @@ Every figure below comes from `signoff run signoff/thetalin.toml`, the run that 
 | lg toggled at code 16: gain within 0.5 dB of the new mode's (us) / core current moved (%) | 0.11 / -0.31 | | at most 1 / within 1, at tt (project rows) | modechange |
 | Gain with the nominal package, antenna's EMF to rf_out, codes 0, 16 and 31 (dB) | 13.06 | 11.82 (ss, 85 C) | at least 10 (project row) | ac |
 | Noise figure with the nominal package, codes 0, 16 and 31 (dB) | 2.97 | 3.99 (ss, 85 C) | at most 4.5 (project row) | ac |
-| S11 with the nominal package, at the antenna's end of the lead (dB) | -14.8 | -13.5 (ss, -20 C) | at most -7 (project row) | ac |
-| Stability with the package, vss leads 0 to 0.4 nH by vdd leads 0.5 and 1.5 nH, codes 0, 16 and 31, both modes, mu | 1.036 | 1.030 (ss, 85 C) | at least 1 (project row) | stab |
+| S11 with the nominal package, at the antenna's end of the rf_in inductance (dB) | -14.8 | -13.5 (ss, -20 C) | at most -7 (project row) | ac |
+| Stability with the package, vss inductances 0 to 0.4 nH by vdd inductances 0.5 and 1.5 nH, codes 0, 16 and 31, both modes, mu | 1.036 | 1.030 (ss, 85 C) | at least 1 (project row) | stab |
 
 The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 32 to 41 s on the transistors and 12 to 19 s on the model (model bench, signoff run in CI, wall time with many other runs beside it), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.29 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+4.89 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+4.94 dBm, also outside) and has its best valid code at 16 (+4.61 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner, with 1.39 dB at ss_cold, a margin under the simulation's own accuracy.
 
@@ -121,7 +121,7 @@ With lg high an nfet shunt of 34/0.15 um (`lna_gainstep`) ties the tap between t
 
 ## Package
 
-An SoC puts a lead in series with every pin. `benches/package.spice` models the nominal package between the die and the board: 1 nH and 0.1 ohm of vdd lead, 0.2 nH and 0.05 ohm of vss lead, and at rf_in 150 fF of pad to the die's vss and 0.5 nH of lead. The die carries its own supply decoupling beside Ld's supply end: 10.8 pF of MIM capacitor that holds Ld's end at ground at 2.44 GHz, and 79 pF through 2 ohm of res_generic_po that damps the leads' resonance with it (45,000 um2 of capacitor). Ls returns to vss with everything else; a separate RF return pin lost stability over the lead grid (`make package-map`, `doc/maps/package.rst`, and `doc/notes/package.rst`). The ac deck runs codes 0, 16 and 31 in high gain with the nominal package inside its loop, and the stab deck the same codes in both modes over vss leads of 0, 0.2 and 0.4 nH by vdd leads of 0.5 and 1.5 nH; both decks keep the die's vss at node 0 and put the antenna and the supply behind the leads. At code 16, tt, with 1 nH of vdd lead, mu holds up to 0.7 nH of vss lead (package map). On the package the production search writes code 16 at tt (4.92 dBm, slopes 3.41 / 3.10), the best valid code of a package code sweep, and code 18 at ff_hot (2.90 dBm, 2.61 / 2.67), against 17 on the bare die (`make package-search`, `doc/maps/package_search.rst`). The planted fault leaves out the damping resistor, and the package stability row catches it (mu -1.63 at tt).
+An SoC puts package inductance in series with every pin. `benches/package.spice` models the nominal package between the die and the board: 1 nH and 0.1 ohm of vdd inductance, 0.2 nH and 0.05 ohm of vss inductance, and at rf_in 150 fF of pad to the die's vss and 0.5 nH of inductance. The die carries its own supply decoupling beside Ld's supply end: 10.8 pF of MIM capacitor that holds Ld's end at ground at 2.44 GHz, and 79 pF through 2 ohm of res_generic_po that damps the package inductance's resonance with it (45,000 um2 of capacitor). Ls returns to vss with everything else; a separate RF return pin lost stability over the inductance grid (`make package-map`, `doc/maps/package.rst`, and `doc/notes/package.rst`). The ac deck runs codes 0, 16 and 31 in high gain with the nominal package inside its loop, and the stab deck the same codes in both modes over vss inductances of 0, 0.2 and 0.4 nH by vdd inductances of 0.5 and 1.5 nH; both decks keep the die's vss at node 0 and put the antenna and the supply behind the package inductances. At code 16, tt, with 1 nH of vdd inductance, mu holds up to 0.7 nH of vss inductance (package map). On the package the production search writes code 16 at tt (4.92 dBm, slopes 3.41 / 3.10), the best valid code of a package code sweep, and code 18 at ff_hot (2.90 dBm, 2.61 / 2.67), against 17 on the bare die (`make package-search`, `doc/maps/package_search.rst`). The planted fault leaves out the damping resistor, and the package stability row catches it (mu -1.63 at tt).
 
 ## Production trim
 
@@ -140,7 +140,7 @@ make        # Python environment, register images, layouts, extracted netlists, 
 make test   # the same builds, pytest, the Icarus register test, then signoff run on every configuration in signoff/
 ```
 
-Both commands first build the project's Python environment in `.venv` from `requirements.txt` (numpy, pytest, matplotlib), and build it again whenever that file is newer than the environment. Every Python step of the Makefile runs in it, and its `bin` folder leads the path, so the sign-off benches' `python3` is that environment too. The first build needs the Python package registry once.
+Both commands first build the project's Python environment in `.venv` from `requirements.txt` (numpy, pytest, matplotlib), and build it again whenever that file is newer than the environment. Every Python step of the Makefile runs in it, and its `bin` folder comes first in the path, so the sign-off benches' `python3` is that environment too. The first build needs the Python package registry once.
 
 `make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). In a fresh clone with an empty HOME and no terminal type, on 8 cores, `make` took 4 min 31 s (416 s of CPU, the Python environment included) and wrote code 16 at 4.61 dBm. `.ci/run` in another fresh clone, which runs `make rtl` and `make test`, ended SIGNOFF PASS on every configuration in 21 min 46 s and 136.4 CPU-minutes with the package rows and their planted fault, within the 150 CPU-minutes that CI allows. Before the package rows, clean runs of the same work took 122.8 to 137.8 CPU-minutes, so runs on this machine spread by about 12%. It had taken up to 152.1 CPU-minutes before the gain step's divider moved to res_high_po and the transistor-only decks to the KLU solver (`doc/notes/ci-budget.rst`).
 
@@ -153,7 +153,7 @@ make map-design_extracted   # IIP3 against core current, reference current scale
 make maps                   # the same for the design and each candidate in spice/candidates, schematic
 make code-sweep             # two-tone IIP3 at all 32 codes, tt
 make mode-candidates        # the low-gain arrangements side by side at tt, with their current maps
-make package-map            # the RF return and the decoupling over the package's lead grid, tt
+make package-map            # the RF return and the decoupling over the package's inductance grid, tt
 make package-search         # the production search on the package model at tt and ff_hot, and a package code sweep at tt
 make datasheet              # curves at tt and the model's 32-code sweep, then the datasheet plots
 make flow-bench             # the register through the stock OpenROAD flow, as the flow bench runs it
