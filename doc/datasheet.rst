@@ -18,11 +18,13 @@ tt, extracted). The two-tone IIP3 of the core has one maximum over bias
 current (`make map-design_extracted`, tt, extracted). At tt the code sweep
 puts the best valid code at 16 with +4.61 dBm, 9.7 dB above code 0 and
 3.7 dB above code 31 (`make code-sweep`, tt, extracted). The maximum moves
-with process, and the production search writes code 16 at tt, 20 at
-ss_cold and 17 at ff_hot (iip3 bench, extracted). Each part is therefore
-trimmed to the code with the highest measured IIP3, over a three-wire test
-register. The same register routes the replica gate voltage or a twentieth
-of the core current to an analog test pin.
+with process. A search at each corner's own temperature and supply writes
+code 16 at tt, 20 at ss_cold and 17 at ff_hot (iip3 bench, extracted),
+while a shipped part is trimmed at 27 C and keeps that code over
+temperature (see Production trim). Each part is therefore trimmed to the
+code with the highest measured IIP3, over a three-wire test register. The
+same register routes the replica gate voltage or a twentieth of the core
+current to an analog test pin.
 
 .. code-block:: text
 
@@ -52,7 +54,8 @@ Pins
      - Antenna side of Cin, 50 ohm source, 0 V DC
    * - rf_out
      - out
-     - Mixer switch input, 0 V DC
+     - Mixer switch input, 0 V DC. Stability is specified with the mixer load
+       given under Performance on this pin, and no other load is covered
    * - iref
      - in
      - Reference current, 20 uA into the pin
@@ -265,7 +268,7 @@ so the shunt drains the tap's 0.5 V over tens of ns and rf_out dips to
      - -12.9
      - -13.0
      - -12.8
-   * - mu with lg high, worst code and temperature
+   * - mu with lg high and the mixer load on rf_out, worst code and temperature
      - 1.173
      - 1.139
      - 1.204
@@ -290,8 +293,9 @@ The limits are 1.9 dB for the low gain, -7 dB for S11, 1 for mu, 1 dB for
 the compression, 0.25 V for the peak and 0.5 dB for the high gain lost. The
 small-signal figures come from the ac and stab benches, which run every
 code in both modes at -20, 27 and 85 C, and the trimmed codes from the
-iip3 bench at each corner. The low gain is judged at its worst code, which
-covers any code the search writes. A -10 dBm tone rectifies in M1 and the
+iip3 bench's search at each corner's own temperature and supply. The low
+gain is judged at its worst code, which covers any code the search writes.
+A -10 dBm tone rectifies in M1 and the
 core current at code 31 rises from 3.8 to 7.6 mA (onetone bench, ss_cold),
 so the gain expands instead of compressing, more at low codes, and the
 negative peak at rf_out is the larger. The onetone bench reads 20 cycles
@@ -345,11 +349,12 @@ decoupling, the mixer that the SoC places on the die's vss, and the
 register. A separate RF return pin for Ls was simulated and lost stability
 over the inductance grid (the package map in doc/maps, `make package-map`).
 
-mu stays at least 1 from 0.1 to 20 GHz with vss inductances of 0, 0.2 and 0.4 nH
-and vdd inductances of 0.5 and 1.5 nH at codes 0, 16 and 31 in both gain modes, at
-every corner and temperature (stab bench). At code 16, tt, with 1 nH of vdd
-inductance, mu holds up to 0.7 nH of vss inductance, and falls under 1 at 0.8 nH with lg
-high and at 1 nH with lg low (the package map). The largest vss inductance is
+With the mixer load on rf_out, mu stays at least 1 from 0.1 to 20 GHz with
+vss inductances of 0, 0.2 and 0.4 nH and vdd inductances of 0.5 and 1.5 nH
+at codes 0, 16 and 31 in both gain modes, at every corner and temperature
+(stab bench). At code 16, tt, with 1 nH of vdd inductance, mu holds up to
+0.7 nH of vss inductance, and falls under 1 at 0.8 nH with lg high and at
+1 nH with lg low (the package map). The largest vss inductance is
 therefore 0.7 nH.
 
 .. list-table::
@@ -380,7 +385,7 @@ therefore 0.7 nH.
      - -14.9
      - at most -7
      - ac bench
-   * - mu, 0.1 to 20 GHz, over the inductance grid and both gain modes, least over -20, 27 and 85 C
+   * - mu with the mixer load on rf_out, 0.1 to 20 GHz, over the inductance grid and both gain modes, least over -20, 27 and 85 C
      - 1.035
      - 1.030
      - 1.041
@@ -394,7 +399,8 @@ figures. On the package the production search writes code 16 at tt, as on
 the bare die, at 4.92 dBm with slopes 3.41 / 3.10, which is also the best
 valid code of a package code sweep at tt, and code 18 at ff_hot, one above
 the bare die's 17, at 2.90 dBm with slopes 2.61 / 2.67 (`make
-package-search`, the package search in doc/maps, extracted).
+package-search`, the package search in doc/maps, extracted). Each of these
+searches runs at the corner's own temperature and supply.
 
 Production trim
 ---------------
@@ -434,6 +440,13 @@ come from a coherent 100 ns window after 20 ns of settling. At tt the
 search measured 10 codes and wrote code 16, at 4.61 dBm with slopes of
 3.42 and 3.21 on the lower and upper sidebands (iip3 bench, tt,
 extracted).
+
+The held rows of the Performance table follow a part trimmed once. The
+iip3 bench runs the search at 27 C with the corner's own process, supply
+and RC (1.8 V at tt, 1.62 V at ss_cold and 1.98 V at ff_hot), holds the code
+it writes at -20 and 85 C at the same supply, and takes the held figure from
+the end with the lower valid IIP3. At ff_hot that search writes code 11
+(iip3 bench, held figures, ff_hot, extracted).
 
 Behavioural model
 -----------------
@@ -550,7 +563,9 @@ The test pin is used only with te high, and only on the tester.
 
 sel 1 reads the replica gate voltage vb. The multiplexer passes vb through
 14.9 kohm of res_high_po and a transmission gate, so atest must go into a
-high impedance. A load of 1 uA on the pin moves the reading by about 15 mV.
+high impedance. A load on the pin moves the reading by more than the
+14.9 kohm alone would give, because the transmission gate and vb's own
+source resistance add to it, and the load also moves the core's bias.
 
 sel 2 reads the copy current, a twentieth of the core current. The tester
 forces atest at vdd and measures the current into the pin. The force sits
@@ -577,8 +592,15 @@ ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff,
 1.98 V, 85 C, low resistance and capacitance). The ac, stab and testpin
 benches also run each process corner at -20, 27 and 85 C. Small-signal rows
 take the worst of all 32 codes, and the iip3 rows the code that the
-production search wrote. A cell marked "not recorded" has no run behind it
-yet.
+production search wrote at the corner's own temperature and supply. A cell
+marked "not recorded" has no run behind it yet.
+
+The benches of the whole part load rf_out with the mixer of
+benches/mixer_load.spice, two 20/0.15 um nfet_01v8 switches held at one LO
+phase (one gate at 1.8 V and one at 0 V), each into 200 ohm of res_high_po.
+mu is taken from the antenna port to rf_out with this load in parallel with
+the 50 ohm of port 2. Other loads on rf_out, such as another mixer, a probe
+or a test buffer, are not covered by the stability figures.
 
 .. list-table::
    :header-rows: 1
@@ -614,13 +636,13 @@ yet.
      - -12.6 (ss, -20 C)
      - at most -7
      - ac bench, every corner
-   * - Stability, mu over 0.1 to 20 GHz
+   * - Stability, mu over 0.1 to 20 GHz, with the mixer load on rf_out
      - 1.035
      - 1.030 (ss, 85 C)
      - 1.044
      - at least 1
      - stab bench, every corner
-   * - Trimmed code
+   * - Trimmed code, searched at the corner's own temperature and supply
      - 16
      - 16 (tt)
      - 20 (ss_cold)
@@ -644,7 +666,7 @@ yet.
      - tt only
      - at most 12, at tt
      - iip3 bench, tt
-   * - IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm)
+   * - IIP3, code trimmed at 27 C and the corner's own supply, held at -20 and 85 C (dBm)
      - 0.18 (-20 C end)
      - 0.16 (ff_hot, -20 C)
      - 1.32 (ss_cold, -20 C)
@@ -758,6 +780,12 @@ yet.
      - 1.2 (ss)
      - at most 2
      - wakeup bench, every corner
+
+At ff_hot the held code's 85 C end has IM3 slopes of 1.96 / 1.69, outside
+2.5 to 3.5, so it gives no valid intercept, and its IM3 relative to the
+tones lies below the -20 C end's at both -35 and -30 dBm. The held rows
+therefore take the -20 C end there (iip3 bench, held figures, ff_hot,
+extracted).
 
 The gain at the trimmed code is over the 14 dB that the plan set to hold the
 swing at the off mixer switch. At the fast, hot, high-resistance crossing

@@ -403,3 +403,9 @@ extracted netlists.
      - No separate return pin was built; Ls returns to vss with the rest.
        The split candidate carried a 200 fF clamp in the package map.
      - The package map (tt). The datasheet's pin note keeps one vss.
+   * - R45
+     - The datasheet gave mu without its mixer load, the corner codes without
+       their search conditions, and a vb load figure of the resistor alone.
+     - minor
+     - Each names its condition; the vb figure is withdrawn.
+     - Datasheet and README.

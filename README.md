@@ -17,19 +17,19 @@ thetalin is a 2.44 GHz low-noise amplifier for a Bluetooth Low Energy receiver o
 
 ## Results
 
-Every figure below comes from `signoff run signoff/thetalin.toml`, the run that CI makes, with lna_core, lna_replica, lna_dac and lna_gainstep simulated from their extracted layouts (capacitance only) and the test multiplexer on its schematic with estimated wire loads. The specification asks for IIP3 on schematic transistors with estimated wire loads; these iip3 figures are on the extracted blocks instead. Small-signal rows take the worst of all 32 codes, and the iip3 rows are taken at the code that the production search wrote.
+Every figure below comes from `signoff run signoff/thetalin.toml`, the run that CI makes, with lna_core, lna_replica, lna_dac and lna_gainstep simulated from their extracted layouts (capacitance only) and the test multiplexer on its schematic with estimated wire loads. The specification asks for IIP3 on schematic transistors with estimated wire loads; these iip3 figures are on the extracted blocks instead. Small-signal rows take the worst of all 32 codes. The iip3 rows are taken at the code that the production search wrote at the corner's own temperature and supply (tt at 27 C and 1.8 V, ss_cold at -20 C and 1.62 V, ff_hot at 85 C and 1.98 V), which no shipped part undergoes. A shipped part keeps the code written at 27 C, and the held row follows that code.
 
 | Figure | tt, 27 C | Worst over corners and temperatures | Limit | Bench |
 |---|---:|---:|---|---|
 | Gain, source EMF to rf_out, 2.44 GHz (dB) | 13.25 | 12.01 (ss, 85 C) | at least 10 | ac |
 | Noise figure (dB) | 2.99 | 4.02 (ss, 85 C) | at most 4.5 (3.0 stretch, met at tt) | ac |
 | S11, 2.40 to 2.48 GHz (dB) | -14.3 | -12.6 (ss, -20 C) | at most -7 | ac |
-| Stability, mu over 0.1 to 20 GHz | 1.035 | 1.030 (ss, 85 C) | at least 1 | stab |
-| Trimmed code | 16 | 20 (ss), 17 (ff) | 1 to 30 (project row) | iip3 |
+| Stability, mu over 0.1 to 20 GHz, with the mixer load on rf_out | 1.035 | 1.030 (ss, 85 C) | at least 1 | stab |
+| Trimmed code, searched at the corner's own temperature and supply | 16 | 20 (ss), 17 (ff) | 1 to 30 (project row) | iip3 |
 | IIP3 at the trimmed code (dBm) | 4.61 | 1.93 (ss) | at least -12, -10 at tt (-5 stretch) | iip3 |
 | IM3 slopes at the trimmed code, lower / upper sideband (dB/dB); the row takes the one farthest from 3 | 3.42 / 3.21 | 3.09 / 2.99 (ss), 2.50 / 2.58 (ff) | 2.5 to 3.5, both | iip3 |
 | Power at the trimmed code (mW) | 5.98 | | at most 12, at tt | iip3 |
-| IIP3, code trimmed at 27 C, held at -20 and 85 C (dBm) | 0.18 | 0.16 (ff, -20 C) | at least -12 | iip3 |
+| IIP3, code trimmed at 27 C and the corner's own supply, held at -20 and 85 C (dBm) | 0.18 | 0.16 (ff, -20 C) | at least -12 | iip3 |
 | Test-pin error, 20 times the copy against the core (%) | 0.60 | 2.09 (ss, 85 C) | at most 5 | testpin |
 | Test-pin error, sigma of 20 mismatch samples (%) | 3.36 | | reported | testpin |
 | Core current at code 0 (mA) | 2.01 | 1.93 to 2.12 | 1.8 to 2.2 (project row) | testpin |
@@ -51,7 +51,7 @@ Every figure below comes from `signoff run signoff/thetalin.toml`, the run that 
 | Gain with lg high, worst code (dB) | -1.36 | 0.35 (ss, 85 C) | at most 1.9 (project row) | ac |
 | Step between the modes, least to most over codes (dB) | 17.2 to 17.8 | 14.6 (ss, 85 C) to 20.2 (ff, -20 C) | reported | ac |
 | S11 with lg high (dB) | -13.9 | -12.8 (ff, -20 C) | at most -7 (project row) | ac |
-| Stability with lg high, mu | 1.189 | 1.139 (ss, 85 C) | at least 1 (project row) | stab |
+| Stability with lg high, mu, with the mixer load on rf_out | 1.189 | 1.139 (ss, 85 C) | at least 1 (project row) | stab |
 | Noise figure with lg high, worst code (dB) | 4.61 | 5.53 (tt, 85 C) | reported | ac |
 | Compression at -10 dBm against -40 dBm, lg high, worst code (dB) | -0.40 | -0.34 (ff) | at most 1 (project row) | onetone |
 | Peak at rf_out for -10 dBm, lg high, worst code (V) | 0.210 | 0.234 (ss) | at most 0.25 (project row) | onetone |
@@ -60,7 +60,11 @@ Every figure below comes from `signoff run signoff/thetalin.toml`, the run that 
 | Gain with the nominal package, antenna's EMF to rf_out, codes 0, 16 and 31 (dB) | 13.06 | 11.82 (ss, 85 C) | at least 10 (project row) | ac |
 | Noise figure with the nominal package, codes 0, 16 and 31 (dB) | 2.97 | 3.99 (ss, 85 C) | at most 4.5 (project row) | ac |
 | S11 with the nominal package, at the antenna's end of the rf_in inductance (dB) | -14.8 | -13.5 (ss, -20 C) | at most -7 (project row) | ac |
-| Stability with the package, vss inductances 0 to 0.4 nH by vdd inductances 0.5 and 1.5 nH, codes 0, 16 and 31, both modes, mu | 1.036 | 1.030 (ss, 85 C) | at least 1 (project row) | stab |
+| Stability with the package, vss inductances 0 to 0.4 nH by vdd inductances 0.5 and 1.5 nH, codes 0, 16 and 31, both modes, mu with the mixer load on rf_out | 1.036 | 1.030 (ss, 85 C) | at least 1 (project row) | stab |
+
+Every stability row takes mu from the antenna port to rf_out with the mixer load of `benches/mixer_load.spice` on rf_out, in parallel with the 50 ohm of port 2: two 20/0.15 um nfet_01v8 switches, one gate at 1.8 V and one at 0 V, each into 200 ohm of res_high_po. Other loads on rf_out, such as another mixer, a probe or a test buffer, are not covered by these rows.
+
+For the held row the iip3 bench trims at 27 C with the corner's own process, supply and RC, and keeps that supply at -20 and 85 C. At ff_hot that code is 11, and its 85 C end has IM3 slopes of 1.96 / 1.69, outside 2.5 to 3.5, so it gives no valid intercept. Its IM3 relative to the tones there lies below the -20 C end's at both -35 and -30 dBm, and the held figure comes from the -20 C end (iip3 bench, held figures, ff_hot, extracted).
 
 The model and trim rows run on the core's Verilog-A model, which each bench fits afresh at its corner from DC, .ac and .noise runs of the extracted core (see below). One two-tone run at code 15 took 32 to 41 s on the transistors and 12 to 19 s on the model (model bench, signoff run in CI, wall time with many other runs beside it), mostly because the DAC becomes its output current and admittance. At tt the model's curve has one maximum, at code 19 (+7.29 dBm, with IM3 slopes outside the valid range), and its best valid code is 22 (+4.89 dBm, trim bench), while the transistors' code sweep peaks at code 15 (+4.94 dBm, also outside) and has its best valid code at 16 (+4.61 dBm), so the model's peak lies about four codes high. At codes 0, 15 and 31 it stays within the 1.5 dB of the model_iip3 row at every corner, with 1.39 dB at ss_cold, a margin under the simulation's own accuracy.
 
@@ -121,7 +125,7 @@ With lg high an nfet shunt of 34/0.15 um (`lna_gainstep`) ties the tap between t
 
 ## Package
 
-An SoC puts package inductance in series with every pin. `benches/package.spice` models the nominal package between the die and the board: 1 nH and 0.1 ohm of vdd inductance, 0.2 nH and 0.05 ohm of vss inductance, and at rf_in 150 fF of pad to the die's vss and 0.5 nH of inductance. The die carries its own supply decoupling beside Ld's supply end: 10.8 pF of MIM capacitor that holds Ld's end at ground at 2.44 GHz, and 79 pF through 2 ohm of res_generic_po that damps the package inductance's resonance with it (45,000 um2 of capacitor). Ls returns to vss with everything else; a separate RF return pin lost stability over the inductance grid (`make package-map`, `doc/maps/package.rst`, and `doc/notes/package.rst`). The ac deck runs codes 0, 16 and 31 in high gain with the nominal package inside its loop, and the stab deck the same codes in both modes over vss inductances of 0, 0.2 and 0.4 nH by vdd inductances of 0.5 and 1.5 nH; both decks keep the die's vss at node 0 and put the antenna and the supply behind the package inductances. At code 16, tt, with 1 nH of vdd inductance, mu holds up to 0.7 nH of vss inductance (package map). On the package the production search writes code 16 at tt (4.92 dBm, slopes 3.41 / 3.10), the best valid code of a package code sweep, and code 18 at ff_hot (2.90 dBm, 2.61 / 2.67), against 17 on the bare die (`make package-search`, `doc/maps/package_search.rst`). The planted fault leaves out the damping resistor, and the package stability row catches it (mu -1.63 at tt).
+An SoC puts package inductance in series with every pin. `benches/package.spice` models the nominal package between the die and the board: 1 nH and 0.1 ohm of vdd inductance, 0.2 nH and 0.05 ohm of vss inductance, and at rf_in 150 fF of pad to the die's vss and 0.5 nH of inductance. The die carries its own supply decoupling beside Ld's supply end: 10.8 pF of MIM capacitor that holds Ld's end at ground at 2.44 GHz, and 79 pF through 2 ohm of res_generic_po that damps the package inductance's resonance with it (45,000 um2 of capacitor). Ls returns to vss with everything else; a separate RF return pin lost stability over the inductance grid (`make package-map`, `doc/maps/package.rst`, and `doc/notes/package.rst`). The ac deck runs codes 0, 16 and 31 in high gain with the nominal package inside its loop, and the stab deck the same codes in both modes over vss inductances of 0, 0.2 and 0.4 nH by vdd inductances of 0.5 and 1.5 nH; both decks keep the die's vss at node 0 and put the antenna and the supply behind the package inductances. At code 16, tt, with 1 nH of vdd inductance and the mixer load on rf_out, mu holds up to 0.7 nH of vss inductance (package map). On the package the production search writes code 16 at tt (4.92 dBm, slopes 3.41 / 3.10), the best valid code of a package code sweep, and code 18 at ff_hot (2.90 dBm, 2.61 / 2.67), against 17 on the bare die, each from a search at the corner's own temperature and supply (`make package-search`, `doc/maps/package_search.rst`). The planted fault leaves out the damping resistor, and the package stability row catches it (mu -1.63 at tt).
 
 ## Production trim
 
