@@ -101,10 +101,12 @@ and 14.5 s without it (standalone ngspice on the sign-off deck). The next
 clean run of `.ci/run` took 21 min 46 s and 136.4 CPU-minutes (7880 s
 user, 306 s system), with every configuration ending SIGNOFF PASS.
 
-A later clean run of `.ci/run`, whose benches were the same and whose
-documents alone had changed, took 25 min 12 s and 157.6 CPU-minutes
-(9087 s user, 367 s system), over the 150 CPU-minutes that CI allows, with
-every configuration ending SIGNOFF PASS and the same figures. On that
-machine the stab deck at tt, 27 C, taken from that run's folder, took
-33.2 s of CPU in standalone ngspice against the 23.5 s above, so that
-deck ran about 40% slower there. No bench was cut for that run.
+Three later clean runs of `.ci/run` on one machine, whose benches were
+the same and whose documents alone had changed, took 25 min 12 s and
+157.6 CPU-minutes (9087 s user, 367 s system), 23 min 31 s and
+149.2 CPU-minutes, and 21 min 29 s and 136.0 CPU-minutes, each with every
+configuration ending SIGNOFF PASS and the same figures. The first is over
+the 150 CPU-minutes that CI allows. The stab deck at tt, 27 C, taken from
+a run's folder, took 33.2 s of CPU in standalone ngspice after the first
+run and 24.0 s after the third, against the 23.5 s above, so the machine's
+speed moved between the runs. No bench was cut for them.

@@ -146,7 +146,7 @@ make test   # the same builds, pytest, the Icarus register test, then signoff ru
 
 Both commands first build the project's Python environment in `.venv` from `requirements.txt` (numpy, pytest, matplotlib), and build it again whenever that file is newer than the environment. Every Python step of the Makefile runs in it, and its `bin` folder comes first in the path, so the sign-off benches' `python3` is that environment too. The first build needs the Python package registry once.
 
-`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). In a fresh clone with an empty HOME and no terminal type, on 8 cores, `make` took 4 min 31 s (416 s of CPU, the Python environment included) and wrote code 16 at 4.61 dBm. `.ci/run` in another fresh clone, which runs `make rtl` and `make test`, ended SIGNOFF PASS on every configuration in 21 min 46 s and 136.4 CPU-minutes with the package rows and their planted fault, within the 150 CPU-minutes that CI allows. A later clean run of the same benches took 25 min 12 s and 157.6 CPU-minutes, over those 150, on a machine where the stab deck at tt, 27 C took 33.2 s of CPU against the 23.5 s of the first (standalone ngspice on the sign-off deck). Before the package rows, clean runs of the same work took 122.8 to 137.8 CPU-minutes, so runs on this machine spread by about 12%. It had taken up to 152.1 CPU-minutes before the gain step's divider moved to res_high_po and the transistor-only decks to the KLU solver (`doc/notes/ci-budget.rst`).
+`make` prints each two-tone point as it ends and runs the points that do not depend on each other four at a time (`THETALIN_PARALLEL_RUNS`, one ngspice thread each). In a fresh clone with an empty HOME and no terminal type, on 8 cores, `make` took 4 min 31 s (416 s of CPU, the Python environment included) and wrote code 16 at 4.61 dBm. `.ci/run` in another fresh clone, which runs `make rtl` and `make test`, ended SIGNOFF PASS on every configuration in 21 min 46 s and 136.4 CPU-minutes with the package rows and their planted fault, within the 150 CPU-minutes that CI allows. Later clean runs of the same benches on one machine took 157.6, 149.2 and 136.0 CPU-minutes, the first over those 150. The stab deck at tt, 27 C took 33.2 s of CPU after the first of them and 24.0 s after the last (standalone ngspice on the sign-off deck), so the machine's speed, and not the work, moved between them. Before the package rows, clean runs of the same work took 122.8 to 137.8 CPU-minutes, so runs on this machine spread by about 12%. It had taken up to 152.1 CPU-minutes before the gain step's divider moved to res_high_po and the transistor-only decks to the KLU solver (`doc/notes/ci-budget.rst`).
 
 `.ci/run` installs the system packages that the two commands use (make, patch, Python's venv module) where they are missing, checks that the EDA tools are there and runs `make test`. One bench at one corner runs with `signoff sim signoff/thetalin.toml BENCH --corner tt` once `make venv rtl layout extracted` has built the Python environment, the register images (the chip bench needs them), the GDS and the extracted netlists, with `.venv/bin` on the path. Two runs of one bench at once need their own `--out` folders.
 
